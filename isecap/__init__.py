@@ -1,0 +1,1 @@
+"""Switched-capacitor primitives for SKY130 and IHP SG13G2."""

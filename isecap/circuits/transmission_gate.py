@@ -1,0 +1,174 @@
+import math
+import numbers
+from dataclasses import dataclass, fields
+from decimal import Decimal
+
+from isecap import kits
+
+PORTS = ("A", "B", "CK", "CKB", "VDD", "VSS")
+SIDES = ("A", "B", None)
+GRID_NM = 5
+
+# Smallest drawn device of each kit, in nm
+MINIMUM = {"sky130": {"width": 420, "length": 150}}
+
+
+@dataclass(frozen=True)
+class TransmissionGateParams:
+    wn: float = None  # um, each NMOS finger
+    wp: float = None  # um, each PMOS finger
+    l: float = 0.15  # um
+    fingers: int = None  # per switch device
+    dummies: str = "B"  # node that carries the dummies, or None
+
+    def __post_init__(self):
+        validate(self)
+
+    @classmethod
+    def from_mapping(cls, values):
+        names = [item.name for item in fields(cls)]
+        unknown = sorted(set(values) - set(names))
+        if unknown:
+            raise ValueError(
+                f"unknown transmission gate parameter {', '.join(unknown)}; the parameters are {', '.join(names)}"
+            )
+        return cls(**values)
+
+    @property
+    def wn_nm(self):
+        return to_nm(self.wn)
+
+    @property
+    def wp_nm(self):
+        return to_nm(self.wp)
+
+    @property
+    def l_nm(self):
+        return to_nm(self.l)
+
+
+def to_nm(value_um):
+    return int(round(value_um * 1000))
+
+
+def _length(params, name):
+    value = getattr(params, name)
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a number in um, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive length in um, not {value!r}")
+    nm = value * 1000
+    if abs(nm - round(nm)) > 1e-6 or round(nm) % GRID_NM:
+        raise ValueError(f"{name} = {value} um is off the {GRID_NM} nm grid")
+    return int(round(nm))
+
+
+def validate(params):
+    widths = {name: _length(params, name) for name in ("wn", "wp")}
+    _length(params, "l")
+
+    fingers = params.fingers
+    if fingers is None:
+        raise ValueError("fingers is missing")
+    if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers <= 0:
+        raise ValueError(f"fingers must be a positive whole number, not {fingers!r}")
+
+    if params.dummies not in SIDES:
+        raise ValueError(f"dummies must be 'A', 'B' or None, not {params.dummies!r}")
+    if params.dummies:
+        for name, nm in widths.items():
+            if nm % (2 * GRID_NM):
+                raise ValueError(
+                    f"{name} = {nm / 1000} um cannot be halved on the {GRID_NM} nm grid for the dummies"
+                )
+
+
+# Sized with benches/switch.sp for 6.6 kohm at mid-rail at ss, 1.62 V and 0 C, the worst corner.
+# The NMOS is one wide finger because the narrower bins of nfet_01v8 have a higher threshold there.
+DEFAULT = TransmissionGateParams(wn=8.5, wp=3.5, l=0.15, fingers=1, dummies="B")
+
+
+def coerce(params):
+    """Accept None (the default size), a mapping of parameters or TransmissionGateParams."""
+    if params is None:
+        return DEFAULT
+    if isinstance(params, TransmissionGateParams):
+        return params
+    if hasattr(params, "keys"):
+        return TransmissionGateParams.from_mapping(params)
+    raise ValueError(f"transmission gate parameters are a mapping or TransmissionGateParams, not {params!r}")
+
+
+def check_kit(kit, params):
+    """Raise ValueError where a device of params is smaller than the kit can draw."""
+    if kit.name not in MINIMUM:
+        raise ValueError(f"no transmission gate generator for kit {kit.name} yet")
+    smallest = MINIMUM[kit.name]
+    widths = {"wn": params.wn_nm, "wp": params.wp_nm}
+    for name, nm in widths.items():
+        if nm < smallest["width"]:
+            raise ValueError(
+                f"{name} = {nm / 1000} um is below the {smallest['width'] / 1000} um minimum of {kit.name}"
+            )
+        if params.dummies and nm // 2 < smallest["width"]:
+            raise ValueError(
+                f"the dummy of {name} = {nm / 1000} um would be {nm / 2000} um wide, "
+                f"below the {smallest['width'] / 1000} um minimum of {kit.name}"
+            )
+    if params.l_nm < smallest["length"]:
+        raise ValueError(
+            f"l = {params.l} um is below the {smallest['length'] / 1000} um minimum of {kit.name}"
+        )
+
+
+def devices(params):
+    """Yield (name, kind, drain, gate, source, body, width_nm), one entry per drawn finger."""
+    for index in range(params.fingers):
+        yield f"n{index}", "n", "B", "CK", "A", "VSS", params.wn_nm
+    for index in range(params.fingers):
+        yield f"p{index}", "p", "B", "CKB", "A", "VDD", params.wp_nm
+    if params.dummies:
+        node = params.dummies
+        for index in range(params.fingers):
+            yield f"dn{index}", "n", node, "CKB", node, "VSS", params.wn_nm // 2
+        for index in range(params.fingers):
+            yield f"dp{index}", "p", node, "CK", node, "VDD", params.wp_nm // 2
+
+
+def _primitives(kit):
+    from sky130_hdl21.primitives.prim_dicts import xtors
+
+    found = {module.name: module for module in xtors.values()}
+    return {"n": found[kit.nmos], "p": found[kit.pmos]}
+
+
+def module(kit_name, params=None):
+    import hdl21 as h
+
+    kit = kits.get(kit_name)
+    params = coerce(params)
+    check_kit(kit, params)
+    primitive = _primitives(kit)
+    length = Decimal(params.l_nm) / 1000
+
+    cell = h.Module(name="transmission_gate")
+    for port in PORTS:
+        cell.add(h.Port(name=port))
+
+    for name, kind, drain, gate, source, body, width in devices(params):
+        device = primitive[kind](w=Decimal(width) / 1000, l=length)
+        nets = {"d": drain, "g": gate, "s": source, "b": body}
+        cell.add(device(**{pin: getattr(cell, net) for pin, net in nets.items()}), name=name)
+    return cell
+
+
+def netlist(kit_name, params=None):
+    import io
+
+    import hdl21 as h
+
+    text = io.StringIO()
+    h.netlist(module(kit_name, params), text, fmt="spice")
+    return text.getvalue()

@@ -1,0 +1,63 @@
+"""Process facts that the generators, benches and tests share."""
+
+from dataclasses import dataclass, field
+
+
+class UnknownKit(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    pdk: str
+    hdl21_package: str
+    nmos: str
+    pmos: str
+    mim: str
+    vdd_min: float
+    vdd_nom: float
+    vdd_max: float
+    span: float
+    dbu_nm: int
+    grid_nm: int
+    mim_ff_per_um2: float
+    mim_grow_um: float  # width and length the model adds to the drawn plate
+    layers: dict = field(default_factory=dict)
+    rules: dict = field(default_factory=dict)
+
+    def vcom(self, vdd=None):
+        return (self.vdd_nom if vdd is None else vdd) / 2
+
+    def output_range(self, vdd=None):
+        centre = self.vcom(vdd)
+        return centre - self.span, centre + self.span
+
+    def layer(self, name):
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise KeyError(f"kit {self.name} has no layer {name!r}") from None
+
+    def rule(self, name):
+        try:
+            return self.rules[name]
+        except KeyError:
+            raise KeyError(f"kit {self.name} has no rule {name!r}") from None
+
+
+def _load():
+    from isecap.kits import sg13g2, sky130
+
+    return {kit.name: kit for kit in (sky130.KIT, sg13g2.KIT)}
+
+
+def names():
+    return sorted(_load())
+
+
+def get(name):
+    kits = _load()
+    if name not in kits:
+        raise UnknownKit(f"unknown kit {name!r}; the kits are {', '.join(sorted(kits))}")
+    return kits[name]

@@ -1,0 +1,239 @@
+from dataclasses import dataclass
+
+from isecap import kits
+from isecap.layout.draw import via_array
+
+KIT = kits.get("sky130")
+
+# RULES (nm) that the kit file does not hold yet
+GATE_WIDTH_MIN = 420  # difftap.2
+LENGTH_MIN = 150  # poly.1a
+POLY_ENDCAP = 130  # poly.8
+LICON = 170  # licon.1
+LICON_SPACE = 170  # licon.2
+LICON_GATE_SPACE = 55  # licon.11
+LICON_DIFF_ENCLOSURE = 40  # licon.5a
+LICON_DIFF_END = 80  # licon.5c, widened to what li.5 needs
+LICON_POLY_ENCLOSURE = 50  # licon.8
+LICON_POLY_END = 80  # licon.8a
+LICON_TAP_END = 120  # licon.7
+TAP_WIDTH = 290  # a contact row with 60 nm to each side
+POLY_LICON_DIFF_SPACE = 235  # licon.14, and licon.9 + psdm.5a on p+ diffusion
+POLY_LICON_PSDM_SPACE = 110  # licon.9
+NPC_ENCLOSURE = 100  # licon.15
+LI_END = 80  # li.5
+MCON = 170  # ct.1
+MCON_SPACE = 190  # ct.2
+MCON_MET1_END = 60  # m1.5
+VIA1_MET_ENCLOSURE = 55  # via.4a and m2.4
+IMPLANT_ENCLOSURE = 125  # nsd.5a, psd.5b
+IMPLANT_SPACE = 380  # nsd.2
+NWELL_DIFF_ENCLOSURE = 180  # difftap.8, difftap.10
+NWELL_NDIFF_SPACE = 340  # difftap.9
+NWELL_PTAP_SPACE = 130  # difftap.11
+NWELL_WIDTH = 840  # nwell.1
+DIFF_SPACE = 270  # difftap.3
+
+# Derived pitches
+SD_CONTACT = LICON_GATE_SPACE + LICON + LICON_GATE_SPACE
+DIFF_END = LICON_GATE_SPACE + LICON + LICON_DIFF_ENCLOSURE
+VIA1_WIRE = KIT.rule("via1.size") + 2 * VIA1_MET_ENCLOSURE  # takes a via1 anywhere along it
+COLUMN_MET1 = VIA1_WIRE
+GATE_MET1 = VIA1_WIRE
+LI_BAR_MIN = 340  # li.6, 0.0561 um2 on a row one contact high
+GATE_MET1_MIN = 330  # m1.6, 0.083 um2 on the gate bar
+
+# Gate contact row, measured from the diffusion edge on the gate side
+GATE_LICON_NEAR = POLY_LICON_DIFF_SPACE
+GATE_LICON_FAR = GATE_LICON_NEAR + LICON
+GATE_POLY_NEAR = GATE_LICON_NEAR - LICON_POLY_ENCLOSURE
+GATE_POLY_FAR = GATE_LICON_FAR + LICON_POLY_ENCLOSURE
+GATE_MET1_NEAR = GATE_LICON_NEAR - (GATE_MET1 - LICON) // 2
+GATE_MET1_FAR = GATE_MET1_NEAR + GATE_MET1
+
+# Body tap beyond the gate row. Its implant keeps licon.9 to the poly contacts
+# and a full implant space to the device implant.
+TAP_NEAR = max(GATE_LICON_FAR + POLY_LICON_PSDM_SPACE, IMPLANT_ENCLOSURE + IMPLANT_SPACE) + IMPLANT_ENCLOSURE
+TAP_FAR = TAP_NEAR + TAP_WIDTH
+
+
+@dataclass(frozen=True)
+class Box:
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def union(self, other):
+        if other is None:
+            return self
+        return Box(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
+
+    def shift(self, dx, dy):
+        return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    def widen(self, minimum, grid=5):
+        """Grow the box sideways about its centre until it is at least minimum wide."""
+        missing = minimum - self.width
+        if missing <= 0:
+            return self
+        left = missing // 2 // grid * grid
+        return Box(self.x1 - left, self.y1, self.x2 + missing - left, self.y2)
+
+    def tuple(self):
+        return (self.x1, self.y1, self.x2, self.y2)
+
+
+@dataclass(frozen=True)
+class Mos:
+    kind: str  # "n" or "p"
+    width: int  # nm, each finger
+    length: int
+    fingers: int
+    diff: Box
+    gates: tuple  # poly over the diffusion, one a finger
+    gate: Box  # met1 over the gate contacts
+    columns: tuple  # met1 over each source and drain, left to right
+    body: Box  # met1 over the tap, or None
+    implant: Box
+    well: Box  # None for an nfet
+    outline: Box
+
+    @property
+    def sources(self):
+        return self.columns[0::2]
+
+    @property
+    def drains(self):
+        return self.columns[1::2]
+
+
+def pitch(length):
+    return length + SD_CONTACT
+
+
+def diff_length(length, fingers):
+    return 2 * DIFF_END + fingers * length + (fingers - 1) * SD_CONTACT
+
+
+def column_x(length, index):
+    """Left edge of the contacts of source or drain index, from the diffusion's left edge."""
+    return DIFF_END - LICON_GATE_SPACE - LICON + index * pitch(length)
+
+
+def check(kind, width, length, fingers):
+    if kind not in ("n", "p"):
+        raise ValueError(f"kind must be 'n' or 'p', not {kind!r}")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers must be a positive whole number, not {fingers!r}")
+    for name, value, minimum in (("width", width, GATE_WIDTH_MIN), ("length", length, LENGTH_MIN)):
+        if not isinstance(value, int) or value % 5:
+            raise ValueError(f"{name} must be whole nm on the 5 nm grid, not {value!r}")
+        if value < minimum:
+            raise ValueError(f"{name} of {value} nm is below the {minimum} nm minimum")
+
+
+class _Frame:
+    """Local coordinates have the gate row below the diffusion. A top gate row mirrors them."""
+
+    def __init__(self, x, y, width, flip):
+        self.x, self.y, self.width, self.flip = x, y, width, flip
+
+    def __call__(self, box):
+        if self.flip:
+            box = Box(box.x1, self.width - box.y2, box.x2, self.width - box.y1)
+        return box.shift(self.x, self.y)
+
+
+def draw(painter, kind, width, length, fingers, x=0, y=0, gate_side="bottom", tap=False, cell=None):
+    """Draw the device with the lower left corner of its diffusion at (x, y), all in nm."""
+    check(kind, width, length, fingers)
+    if gate_side not in ("bottom", "top"):
+        raise ValueError(f"gate_side must be 'bottom' or 'top', not {gate_side!r}")
+    frame = _Frame(x, y, width, gate_side == "top")
+    shapes = []
+
+    def rect(layer, box):
+        placed = frame(box)
+        painter.rect(layer, *placed.tuple(), cell=cell)
+        shapes.append(placed)
+        return placed
+
+    def cuts(layer, box, size, space):
+        placed = frame(box)
+        via_array(painter, layer, *placed.tuple(), size, space, cell=cell)
+
+    implant_layer = "nsdm" if kind == "n" else "psdm"
+    tap_implant_layer = "psdm" if kind == "n" else "nsdm"
+    length_x = diff_length(length, fingers)
+
+    # DIFFUSION AND IMPLANT
+    diff = rect("diff", Box(0, 0, length_x, width))
+    implant = rect(implant_layer, Box(0, 0, length_x, width).grow(IMPLANT_ENCLOSURE))
+
+    # GATES
+    gates = []
+    for index in range(fingers):
+        left = DIFF_END + index * pitch(length)
+        rect("poly", Box(left, -GATE_POLY_NEAR, left + length, width + POLY_ENDCAP))
+        gates.append(frame(Box(left, 0, left + length, width)))
+
+    first_gate = DIFF_END
+    last_gate = DIFF_END + (fingers - 1) * pitch(length) + length
+    bar = Box(first_gate, -GATE_POLY_FAR, last_gate, -GATE_POLY_NEAR)
+    bar = bar.widen(LICON + 2 * LICON_POLY_END)
+    rect("poly", bar)
+    licon_row = Box(bar.x1 + LICON_POLY_END, -GATE_LICON_FAR, bar.x2 - LICON_POLY_END, -GATE_LICON_NEAR)
+    cuts("licon", licon_row, LICON, LICON_SPACE)
+    rect("npc", licon_row.grow(NPC_ENCLOSURE))
+    li_bar = licon_row.grow(LI_END, 0).widen(LI_BAR_MIN)
+    rect("li", li_bar)
+    cuts("mcon", li_bar, MCON, MCON_SPACE)
+    gate_met1 = Box(li_bar.x1 - MCON_MET1_END, -GATE_MET1_FAR, li_bar.x2 + MCON_MET1_END, -GATE_MET1_NEAR)
+    gate = rect("met1", gate_met1.widen(GATE_MET1_MIN))
+
+    # SOURCES AND DRAINS
+    columns = []
+    for index in range(fingers + 1):
+        left = column_x(length, index)
+        cuts("licon", Box(left, LICON_DIFF_END, left + LICON, width - LICON_DIFF_END), LICON, LICON_SPACE)
+        rect("li", Box(left, 0, left + LICON, width))
+        margin = (COLUMN_MET1 - LICON) // 2
+        cuts("mcon", Box(left, MCON_MET1_END, left + MCON, width - MCON_MET1_END), MCON, MCON_SPACE)
+        columns.append(rect("met1", Box(left - margin, 0, left + LICON + margin, width)))
+
+    # BODY TAP
+    body = None
+    if tap:
+        strip = Box(0, -TAP_FAR, length_x, -TAP_NEAR)
+        rect("tap", strip)
+        rect(tap_implant_layer, strip.grow(IMPLANT_ENCLOSURE))
+        row = strip.grow(0, -((TAP_WIDTH - LICON) // 2))
+        cuts("licon", row.grow(-LICON_TAP_END, 0), LICON, LICON_SPACE)
+        rect("li", strip)
+        cuts("mcon", row.grow(-MCON_MET1_END, 0), MCON, MCON_SPACE)
+        body = rect("met1", strip)
+
+    # N-WELL
+    well = None
+    if kind == "p":
+        reach = TAP_FAR if tap else GATE_POLY_FAR
+        box = Box(0, -reach, length_x, width).grow(NWELL_DIFF_ENCLOSURE)
+        well = rect("nwell", box.widen(NWELL_WIDTH))
+
+    outline = shapes[0]
+    for box in shapes[1:]:
+        outline = outline.union(box)
+    return Mos(kind, width, length, fingers, diff, tuple(gates), gate, tuple(columns), body, implant, well, outline)

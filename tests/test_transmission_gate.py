@@ -1,0 +1,101 @@
+import re
+from decimal import Decimal
+
+import pytest
+
+from isecap.circuits.transmission_gate import TransmissionGateParams
+
+PORTS = ["A", "B", "CK", "CKB", "VDD", "VSS"]
+SIZE = {"wn": 2.0, "wp": 4.0, "fingers": 3}
+
+
+def subckt(text):
+    """Ports and devices of the first .SUBCKT, continuation lines joined."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    header = next(line for line in lines if line.upper().startswith(".SUBCKT"))
+    devices = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            values = dict(re.findall(r"(\w+)='?([^'\s]+)'?", line))
+            drain, gate, source, body, model = words[1:6]
+            devices.append(
+                {"d": drain, "g": gate, "s": source, "b": body, "model": model, "w": Decimal(values["w"])}
+            )
+    return header.split()[2:], devices
+
+
+def netlist(**values):
+    pytest.importorskip("sky130_hdl21")
+    from isecap.circuits.transmission_gate import netlist
+
+    return netlist("sky130", values)
+
+
+def width(devices, kind, dummy):
+    return sum(device["w"] for device in devices if kind in device["model"] and (device["d"] == device["s"]) == dummy)
+
+
+def test_port_order():
+    ports, _ = subckt(netlist(**SIZE))
+    assert ports == PORTS
+
+
+@pytest.mark.parametrize("node", ["A", "B"])
+def test_dummies_are_half_size_on_their_node(node):
+    _, devices = subckt(netlist(**SIZE, dummies=node))
+    dummies = [device for device in devices if device["d"] == device["s"]]
+    assert dummies and all(device["d"] == node for device in dummies)
+    assert {device["g"] for device in dummies if "nfet" in device["model"]} == {"CKB"}
+    assert {device["g"] for device in dummies if "pfet" in device["model"]} == {"CK"}
+    for kind in ("nfet", "pfet"):
+        assert width(devices, kind, dummy=True) * 2 == width(devices, kind, dummy=False)
+
+
+def test_no_dummies():
+    _, devices = subckt(netlist(**SIZE, dummies=None))
+    assert len(devices) == 2 * SIZE["fingers"]
+    assert all(device["d"] == "B" and device["s"] == "A" for device in devices)
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        {"wn": None},
+        {"wn": "wide"},
+        {"wp": -1.0},
+        {"fingers": 0},
+        {"fingers": 1.5},
+        {"dummies": "C"},
+        {"l": 0.1502},
+        {"wn": 0.845},
+    ],
+)
+def test_bad_parameter(change):
+    with pytest.raises(ValueError):
+        TransmissionGateParams(**{**SIZE, **change})
+
+
+def test_missing_and_unknown_parameters():
+    with pytest.raises(ValueError, match="wp is missing"):
+        TransmissionGateParams(wn=1.0, fingers=1)
+    with pytest.raises(ValueError, match="unknown"):
+        TransmissionGateParams.from_mapping({**SIZE, "width": 1.0})
+
+
+def test_default_layout_on_grid_with_pins():
+    pytest.importorskip("klayout")
+    from isecap.layout.transmission_gate import draw
+
+    painter = draw("sky130")
+    layout, off_grid, labels = painter.layout, [], set()
+    for index in layout.layer_indexes():
+        for shape in painter.cell.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text.string)
+                points = [shape.text.trans.disp]
+            else:
+                points = list(shape.polygon.each_point_hull())
+            off_grid += [point for point in points if point.x % 5 or point.y % 5]
+    assert not off_grid
+    assert labels == set(PORTS)

@@ -1,0 +1,63 @@
+# isecap
+
+isecap is a library of switched-capacitor primitives for the SKY130 and IHP SG13G2 open PDKs, and of the blocks built from them. The first block is an offset-cancelling SC integrator with a cascoded inverter as its amplifier. A two-input adder and an MSB-first cyclic DAC for offset-binary codes follow.
+
+Every primitive is a Python generator that writes an Hdl21 schematic and a klayout.db layout from one parameter set. Both views are built from source under `build/` and are never committed.
+
+## Commands
+
+    make         # both virtual environments, then every netlist and layout under build/
+    make test    # pytest, then signoff run on each configuration under signoff/
+
+`.ci/run` installs what the run needs and calls `make test`.
+
+## Tools
+
+The run needs these on the PATH. They come with the machine and are not installed by the project.
+
+| tool | used for |
+|---|---|
+| `signoff` | DRC, LVS, extraction, benches over corners, planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`. |
+| ngspice | the benches, and the bench tests under pytest |
+| Magic, netgen, KLayout | called by signoff |
+| python3.11 | the virtual environments |
+
+`PDK_ROOT` must hold `sky130A` (and `ihp-sg13g2` once its cells are built).
+
+`make` creates `.venv/sky130` with sky130-hdl21 and `.venv/sg13g2` with ihp-hdl21, each with the project, klayout and pytest. Both Hdl21 packages are served at 7.0.0, so no substitute is used.
+
+## Cells
+
+| cell | SKY130 | SG13G2 |
+|---|---|---|
+| cap_array | built, signed off in `signoff/primitives_sky130.toml` | not built |
+| transmission_gate | built, signed off in `signoff/primitives_sky130.toml` | not built |
+
+Everything else of the plan is listed in `signoff/pending`, which is the one list of what is not met. `.ci/run` prints it at the end.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| `isecap/kits` | device names, supply range, span, layers and rules of each kit |
+| `isecap/circuits` | Hdl21 generators and parameter checks |
+| `isecap/layout` | klayout.db generators |
+| `benches` | ngspice decks that signoff runs |
+| `signoff` | configurations, locked limits, pending list |
+| `tests` | pytest; `cases/` for own inputs, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
+| `doc` | design review table and notes |
+| `studies` | probes and studies outside CI, each with its runner |
+
+## CI time
+
+The budget is kept in core-minutes for a machine with two cores, 90 core-minutes in all.
+
+| stage | budget (core-minutes) |
+|---|---|
+| virtual environments, installs, builds of both kits | 8 |
+| pytest, own checks, Verilog-A | 6 |
+| signoff primitives, both kits, with their faults | 16 |
+| signoff integrator SKY130, benches and faults | 30 |
+| signoff integrator SG13G2, benches and faults | 30 |
+
+`.ci/run` prints the wall time of each stage. When a stage runs over, its benches are shortened first. A corner, a row or a fault is never dropped.
