@@ -57,3 +57,38 @@ First review
      - ``bootstrap`` bench, row bootstrap_stress (planned)
 
 The fast corner on SKY130 runs at 1.95 V, the rating of the 1.8 V devices, rather than at 10 % above nominal.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave five more cases. Each was checked by the shortest run that could show it, where a run was possible on what is built. The cases for parts not built yet are rules in ``doc/integrator_rules.rst`` and rows on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A next stage on the same CLK joins its empty C1 to Y in P1, while C2 floats against X at VCOM. The held charge is shared, so VOUT falls halfway to VCOM in every cycle. A bench load of 1 pF that stays charged hides this. On the inverted CLK the charge survives, but Y dips by about 0.2 V at the start of P2, and with the budgeted gm the rest of that dip at the sampling time is more than 0.1 % of a 20 mV step.
+     - high
+     - A next stage samples VOUT in its own P2, on the inverted CLK. Every integrator bench loads VOUT with 1 pF reset to VCOM in P1 and joined in P2, and the core is sized for the dip. The plain 1 pF is not a valid load.
+     - ``studies/next_stage_load`` (ideal elements, run by ``python3 studies/next_stage_load/run.py``): 299.7, 149.8, 74.9 mV over the first three cycles on the same CLK; on the inverted CLK a 202 mV dip and 58 uV (0.29 % of 20 mV) left after 8.1 time constants of 60 ns. ``transfer`` bench with the switched load (planned)
+   * - 2
+     - All three sign-off corners skew NMOS and PMOS alike, so only the crossings reach sf and fs, where VM moves and one side of the core loses headroom. They run only the shortest bench, which keeps VOUT near VCOM and never sees the gain at the span ends.
+     - high
+     - Every crossing runs the ``transfer`` bench with its settling cycles and is held to the binding limits.
+     - crossings on both kits (planned, rows on ``signoff/pending``)
+   * - 3
+     - The boosted gate of S1 reaches VIN + VDD, about 3.2 V at ff with VIN = 1.275 V. With the NMOS bodies at VSS, gate to body of S1 and drain to body of the pull-down cascode exceed 1.95 V. A bench that leaves out the body passes while the limit is broken (2.2 V against 1.32 V on SG13G2).
+     - high
+     - The ``bootstrap`` bench measures every terminal pair, the body included. The NMOS devices that touch the boosted gate sit in isolated p-wells from the start, with bodies tied to keep every pair inside the limit.
+     - ``bootstrap`` bench, row bootstrap_stress (planned)
+   * - 4
+     - Nothing ties P1 to a level of CLK. A generator that makes P1 while CLK is low, with a user who raises RST only while CLK is high, never resets C2, and VIN is then sampled on the edge where a source clocked on that edge changes it. Benches written to the circuit pass all the same.
+     - medium
+     - P1 is CLK high, VIN is sampled at the falling edge, and VOUT is new at the end of the low phase. The phase generator, the benches and the Verilog-A model follow that table.
+     - ``phases`` bench and the ``transfer`` bench (planned)

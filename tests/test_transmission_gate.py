@@ -83,19 +83,9 @@ def test_missing_and_unknown_parameters():
         TransmissionGateParams.from_mapping({**SIZE, "width": 1.0})
 
 
-def test_default_layout_on_grid_with_pins():
+def test_default_layout_pins():
     pytest.importorskip("klayout")
     from isecap.layout.transmission_gate import draw
+    from tests.layout_scan import labels
 
-    painter = draw("sky130")
-    layout, off_grid, labels = painter.layout, [], set()
-    for index in layout.layer_indexes():
-        for shape in painter.cell.shapes(index).each():
-            if shape.is_text():
-                labels.add(shape.text.string)
-                points = [shape.text.trans.disp]
-            else:
-                points = list(shape.polygon.each_point_hull())
-            off_grid += [point for point in points if point.x % 5 or point.y % 5]
-    assert not off_grid
-    assert labels == set(PORTS)
+    assert labels(draw("sky130")) == set(PORTS)

@@ -9,9 +9,6 @@ PORTS = ("A", "B", "CK", "CKB", "VDD", "VSS")
 SIDES = ("A", "B", None)
 GRID_NM = 5
 
-# Smallest drawn device of each kit, in nm
-MINIMUM = {"sky130": {"width": 420, "length": 150}}
-
 
 @dataclass(frozen=True)
 class TransmissionGateParams:
@@ -103,9 +100,10 @@ def coerce(params):
 
 def check_kit(kit, params):
     """Raise ValueError where a device of params is smaller than the kit can draw."""
-    if kit.name not in MINIMUM:
-        raise ValueError(f"no transmission gate generator for kit {kit.name} yet")
-    smallest = MINIMUM[kit.name]
+    try:
+        smallest = {"width": kit.rule("mos.gate_width_min"), "length": kit.rule("mos.length_min")}
+    except KeyError:
+        raise ValueError(f"no transmission gate generator for kit {kit.name} yet") from None
     widths = {"wn": params.wn_nm, "wp": params.wp_nm}
     for name, nm in widths.items():
         if nm < smallest["width"]:

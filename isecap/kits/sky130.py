@@ -85,5 +85,33 @@ KIT = Kit(
         "met4.wide_space": 400,
         "met5.width": 1600,
         "met5.space": 1600,
+        # devices, taps and their contacts
+        "mos.gate_width_min": 420,  # difftap.2
+        "mos.length_min": 150,  # poly.1a
+        "mos.poly_endcap": 130,  # poly.8
+        "mos.licon": 170,  # licon.1
+        "mos.licon_space": 170,  # licon.2
+        "mos.licon_gate_space": 55,  # licon.11
+        "mos.licon_diff_enclosure": 40,  # licon.5a
+        "mos.licon_diff_end": 80,  # licon.5c, widened to what li.5 needs
+        "mos.licon_poly_enclosure": 50,  # licon.8
+        "mos.licon_poly_end": 80,  # licon.8a
+        "mos.licon_tap_end": 120,  # licon.7
+        "mos.tap_width": 290,  # a contact row with 60 nm to each side
+        "mos.poly_licon_diff_space": 235,  # licon.14, and licon.9 + psdm.5a on p+ diffusion
+        "mos.poly_licon_psdm_space": 110,  # licon.9
+        "mos.npc_enclosure": 100,  # licon.15
+        "mos.li_end": 80,  # li.5
+        "mos.mcon": 170,  # ct.1
+        "mos.mcon_space": 190,  # ct.2
+        "mos.mcon_met1_end": 60,  # m1.5
+        "mos.via1_met_enclosure": 55,  # via.4a and m2.4
+        "mos.implant_enclosure": 125,  # nsd.5a, psd.5b
+        "mos.implant_space": 380,  # nsd.2
+        "mos.nwell_diff_enclosure": 180,  # difftap.8, difftap.10
+        "mos.nwell_ndiff_space": 340,  # difftap.9
+        "mos.nwell_ptap_space": 130,  # difftap.11
+        "mos.nwell_width": 840,  # nwell.1
+        "mos.diff_space": 270,  # difftap.3
     },
 )

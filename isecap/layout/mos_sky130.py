@@ -5,34 +5,34 @@ from isecap.layout.draw import via_array
 
 KIT = kits.get("sky130")
 
-# RULES (nm) that the kit file does not hold yet
-GATE_WIDTH_MIN = 420  # difftap.2
-LENGTH_MIN = 150  # poly.1a
-POLY_ENDCAP = 130  # poly.8
-LICON = 170  # licon.1
-LICON_SPACE = 170  # licon.2
-LICON_GATE_SPACE = 55  # licon.11
-LICON_DIFF_ENCLOSURE = 40  # licon.5a
-LICON_DIFF_END = 80  # licon.5c, widened to what li.5 needs
-LICON_POLY_ENCLOSURE = 50  # licon.8
-LICON_POLY_END = 80  # licon.8a
-LICON_TAP_END = 120  # licon.7
-TAP_WIDTH = 290  # a contact row with 60 nm to each side
-POLY_LICON_DIFF_SPACE = 235  # licon.14, and licon.9 + psdm.5a on p+ diffusion
-POLY_LICON_PSDM_SPACE = 110  # licon.9
-NPC_ENCLOSURE = 100  # licon.15
-LI_END = 80  # li.5
-MCON = 170  # ct.1
-MCON_SPACE = 190  # ct.2
-MCON_MET1_END = 60  # m1.5
-VIA1_MET_ENCLOSURE = 55  # via.4a and m2.4
-IMPLANT_ENCLOSURE = 125  # nsd.5a, psd.5b
-IMPLANT_SPACE = 380  # nsd.2
-NWELL_DIFF_ENCLOSURE = 180  # difftap.8, difftap.10
-NWELL_NDIFF_SPACE = 340  # difftap.9
-NWELL_PTAP_SPACE = 130  # difftap.11
-NWELL_WIDTH = 840  # nwell.1
-DIFF_SPACE = 270  # difftap.3
+# RULES
+GATE_WIDTH_MIN = KIT.rule("mos.gate_width_min")
+LENGTH_MIN = KIT.rule("mos.length_min")
+POLY_ENDCAP = KIT.rule("mos.poly_endcap")
+LICON = KIT.rule("mos.licon")
+LICON_SPACE = KIT.rule("mos.licon_space")
+LICON_GATE_SPACE = KIT.rule("mos.licon_gate_space")
+LICON_DIFF_ENCLOSURE = KIT.rule("mos.licon_diff_enclosure")
+LICON_DIFF_END = KIT.rule("mos.licon_diff_end")
+LICON_POLY_ENCLOSURE = KIT.rule("mos.licon_poly_enclosure")
+LICON_POLY_END = KIT.rule("mos.licon_poly_end")
+LICON_TAP_END = KIT.rule("mos.licon_tap_end")
+TAP_WIDTH = KIT.rule("mos.tap_width")
+POLY_LICON_DIFF_SPACE = KIT.rule("mos.poly_licon_diff_space")
+POLY_LICON_PSDM_SPACE = KIT.rule("mos.poly_licon_psdm_space")
+NPC_ENCLOSURE = KIT.rule("mos.npc_enclosure")
+LI_END = KIT.rule("mos.li_end")
+MCON = KIT.rule("mos.mcon")
+MCON_SPACE = KIT.rule("mos.mcon_space")
+MCON_MET1_END = KIT.rule("mos.mcon_met1_end")
+VIA1_MET_ENCLOSURE = KIT.rule("mos.via1_met_enclosure")
+IMPLANT_ENCLOSURE = KIT.rule("mos.implant_enclosure")
+IMPLANT_SPACE = KIT.rule("mos.implant_space")
+NWELL_DIFF_ENCLOSURE = KIT.rule("mos.nwell_diff_enclosure")
+NWELL_NDIFF_SPACE = KIT.rule("mos.nwell_ndiff_space")
+NWELL_PTAP_SPACE = KIT.rule("mos.nwell_ptap_space")
+NWELL_WIDTH = KIT.rule("mos.nwell_width")
+DIFF_SPACE = KIT.rule("mos.diff_space")
 
 # Derived pitches
 SD_CONTACT = LICON_GATE_SPACE + LICON + LICON_GATE_SPACE
