@@ -3,7 +3,7 @@ import pathlib
 import re
 import subprocess
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 
 
