@@ -95,5 +95,5 @@ A second reading of the plan and the specification gave five more cases. Each wa
    * - 5
      - On SG13G2 at ss, VDD is 1.08 V and the span of +-0.2 V runs from 0.34 to 0.74 V, which leaves 0.34 V at each rail for two stacked devices. The swing budget was checked on SKY130 only. The inputs of an inverter core sit at VM, about VDD/2, so on SG13G2 they run in strong inversion at tt and ff, and the stack falls out of saturation at the span ends just where gain error and INL are judged.
      - high
-     - The shared core and bias are not fixed until a core keeps A0 >= 2000 with 0.34 V at each rail on SG13G2. The probe below found none among the cascoded stacks it tried, so another topology is needed there (gain boosting alone adds no headroom).
-     - ``studies/core_headroom`` (ideal cascode bias sources, run by ``python3 studies/core_headroom/run.py``); ``inverter`` bench on SG13G2, row inverter_gain (planned)
+     - The shared core and bias are not fixed until a core keeps A0 >= 2000 with 0.34 V at each rail on SG13G2. The probe found none among the ten cascoded stacks it tried, at L = 0.5 to 2 um. Headroom is not the only cause, because the gain misses at VCOM as well, and ff is worse than ss. Another core topology is needed on SG13G2, and gain boosting alone adds no headroom.
+     - ``studies/core_headroom`` (ideal cascode bias sources, run by ``python3 studies/core_headroom/run.py``): with one bias per corner, the best SG13G2 stack at ss keeps 630 and 666 V/V at the span ends, and the weaker span end of every size falls to 7 to 32 V/V at ff. No size reaches 2000 at any level or corner, even with a separate bias at each level. ``inverter`` bench on SG13G2, row inverter_gain (planned)

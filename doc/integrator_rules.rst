@@ -38,3 +38,8 @@ Bootstrapped switch
 -------------------
 
 The ``bootstrap`` bench measures the voltage between every pair of terminals of every device, the body included. The NMOS devices that touch the boosted gate sit in isolated p-wells (deep n-well on SKY130) from the start, with their bodies tied so that every pair stays within the kit's limit (1.95 V on SKY130, 1.32 V on SG13G2). With the body at VSS, the gate of S1 at about 3.2 V (ff, 1.95 V, VIN = 1.275 V) would break the limit across gate and body.
+
+Core on SG13G2
+--------------
+
+The core and its bias are shared between the kits only once a core is found that keeps A0 >= 2000 at both span ends at every corner on SG13G2, with 0.34 V left at each rail at ss. The cascoded inverter stacks probed so far fall short at every corner, and worst at ff, where the trip point puts the input devices deep into strong inversion. The probe and its figures are in ``studies/core_headroom``.
