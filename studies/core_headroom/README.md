@@ -30,7 +30,7 @@ python3 studies/core_headroom/run.py > studies/core_headroom/results.txt
 
 The runner needs only Python 3 and ngspice (we used ngspice-45). It places the corner library, temperature, sizes and grid below the title line of `sg13g2.sp` or `sky130.sp`, runs at most two single-threaded ngspice processes at a time and prints the tables. The full run took 60 minutes on this machine. Every figure below is copied from `results.txt`, which this command wrote.
 
-The AC method was checked once by hand. A DC sweep of G for SG13G2 tt, size 1/1 8/1 at the chosen bias gave a slope of 86 V/V at N = VCOM, the same as the AC figure.
+The AC method was compared once with a DC sweep of G for SG13G2 tt, size 1/1 8/1 at the chosen bias, in a one-off run that is not part of the runner. Its slope at N = VCOM was 85.8 V/V, against 86 V/V from the AC figure.
 
 ## Sizes
 
