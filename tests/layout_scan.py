@@ -1,4 +1,6 @@
-GRID = 5
+from isecap import kits
+
+GRID = kits.get("sky130").grid_nm
 
 
 def off_grid_points(layout):

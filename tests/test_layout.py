@@ -7,6 +7,7 @@ from isecap.layout import cap_array
 from isecap.layout.draw import OffGrid, Painter
 from tests.layout_scan import labels, off_grid_points
 
+
 @pytest.fixture(scope="module")
 def array():
     return cap_array.draw("sky130")

@@ -67,7 +67,7 @@ def header(kit, corner, size, grid):
     if kit == "sg13g2":
         lines.append(f".lib {root / 'ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib'} {library}")
         geometry = {key: f"{size[key]}u" for key in ("length", "wn", "wp", "wnc", "wpc")}
-        # The SG13G2 models are valid up to 10 um per finger.
+        # Wide devices are split into fingers of at most 5 um.
         for key in ("wn", "wp", "wnc", "wpc"):
             geometry["ng" + key[1:]] = max(1, math.ceil(size[key] / 5.0))
     else:
