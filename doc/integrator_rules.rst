@@ -27,7 +27,7 @@ RST is sampled only while CLK is high, because P1R = P1 AND RST. The phase gener
 Output load
 -----------
 
-A next stage samples VOUT only in its own P2, on the inverted CLK, because a stage on the same CLK would join its empty C1 to Y while C2 floats and take half of the held charge. The benches therefore load VOUT with 1 pF that is reset to VCOM in P1 and joined to VOUT in P2, and the core is sized for the dip that this load puts on Y at the start of each P2. A plain 1 pF that stays charged is not a valid load for any bench.
+A next stage samples VOUT only during P2 of this stage, which is its own P1 on the inverted CLK, because a stage on the same CLK would join its empty C1 to Y while C2 floats and take half of the held charge. The benches therefore load VOUT with 1 pF that is reset to VCOM in P1 and joined to VOUT in P2, and the core is sized for the dip that this load puts on Y at the start of each P2. A plain 1 pF that stays charged is not a valid load for any bench.
 
 Crossings
 ---------

@@ -8,6 +8,7 @@ from isecap.circuits.cap_array import (
     place,
     port_names,
 )
+from tests import needs
 
 
 def centroid(grid, name):
@@ -104,7 +105,7 @@ def test_top_plate_comes_first():
 
 
 def test_schematic_units_and_dummies():
-    pytest.importorskip("sky130_hdl21")
+    needs.package("sky130_hdl21")
     from isecap.circuits.cap_array import netlist
 
     text = netlist("sky130")

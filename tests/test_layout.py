@@ -67,3 +67,28 @@ def test_placement_in_layout_matches_the_grid(array):
     corners = {(shape.box.left, shape.box.bottom) for shape in array.cell.shapes(array.index("capm")).each()}
     expected = {(column * frame.pitch_x, row * frame.pitch_y) for row, column in place(params)}
     assert corners == expected
+
+
+def region(painter, name):
+    return kdb.Region(painter.cell.begin_shapes_rec(painter.index(name)))
+
+
+def test_bottom_plate_tracks_lie_under_the_roof(array):
+    kit = kits.get("sky130")
+    frame = cap_array.frame(kit, CapArrayParams())
+    bare = region(array, "met1") - region(array, "met2")
+    landings = region(array, "via1").sized((frame.hole - kit.rule("via1.size")) // 2)
+    assert not bare.is_empty()
+    assert (bare - landings).is_empty()
+
+
+def test_top_plates_cover_their_bottom_plates(array):
+    plates = region(array, "met3").interacting(region(array, "capm"))
+    assert plates.count() == 70
+    assert (plates - region(array, "met4")).is_empty()
+
+
+def test_a_bundle_too_wide_for_a_unit_is_refused():
+    params = CapArrayParams(groups=(("C1", 8), ("C2", 8), ("C3", 12), ("C4", 12)))
+    with pytest.raises(cap_array.LayoutError):
+        cap_array.frame(kits.get("sky130"), params)

@@ -1,10 +1,6 @@
-import shutil
-
 import pytest
 
 from tests.spice import run_bench, sky130_header
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def resistor_cell(low, mid, high):

@@ -4,6 +4,7 @@ from decimal import Decimal
 import pytest
 
 from isecap.circuits.transmission_gate import TransmissionGateParams
+from tests import needs
 
 PORTS = ["A", "B", "CK", "CKB", "VDD", "VSS"]
 SIZE = {"wn": 2.0, "wp": 4.0, "fingers": 3}
@@ -26,7 +27,7 @@ def subckt(text):
 
 
 def netlist(**values):
-    pytest.importorskip("sky130_hdl21")
+    needs.package("sky130_hdl21")
     from isecap.circuits.transmission_gate import netlist
 
     return netlist("sky130", values)
@@ -84,7 +85,7 @@ def test_missing_and_unknown_parameters():
 
 
 def test_default_layout_pins():
-    pytest.importorskip("klayout")
+    needs.package("klayout")
     from isecap.layout.transmission_gate import draw
     from tests.layout_scan import labels
 

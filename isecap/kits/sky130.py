@@ -51,7 +51,7 @@ KIT = Kit(
         "capm.space": 840,
         "capm.met3_enclosure": 140,
         "capm.via3_enclosure": 200,
-        "capm.via2_space": 100,
+        "capm.via2_space": 140,  # capm.8 for the cut; Magic checks 100 from its contact, which is 40 larger
         "capm.unrelated_met3_space": 1340,
         "capm.bottom_plate_space": 1200,
         "capm.via3_space": 140,
@@ -77,6 +77,7 @@ KIT = Kit(
         "met1.space": 140,
         "met2.width": 140,
         "met2.space": 140,
+        "met2.wide_width": 3000,  # m2.3ab, wider met2 keeps 280 to its neighbours
         "met3.width": 300,
         "met3.space": 300,
         "met3.wide_space": 400,

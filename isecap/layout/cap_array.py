@@ -1,28 +1,34 @@
-"""Layout of the common-centroid MiM array on SKY130."""
-
 from dataclasses import dataclass
+
+import klayout.db as kdb
 
 from isecap import kits
 from isecap.circuits.cap_array import DUMMY, CapArrayParams, place, unit_side_um
 from isecap.layout.draw import Painter, um, via_array
 
-# UNIT GEOMETRY (nm, from the lower left corner of the capm plate)
-PLATE_INSET = 50  # met4 top plate inside capm
-TOP_VIA_INSET = 200  # via3 field inside capm
-STRIP = 440  # met3 beyond the right capm edge, carries via2 and the dummy via3
-STRIP_CUT = 150  # via2 and via3 in the strip start this far from capm
-UNRELATED_MET3 = 1340  # capm to any other met3 (Magic capm.11)
-PLATE_GAP_Y = 1480  # capm to capm, so that bottom plates stay 1.2 um apart
+# UNIT (nm)
+STRIP = 440  # met3 beyond the right capm edge, carries the via down to the bottom-plate track
 
-# ROUTING
-TOP_TRACK = 1600  # met5
+# BOTTOM-PLATE BUNDLE
+# Each row of units sits over a bundle of met1 tracks, one for each group's bottom plate,
+# with a VSS track on either side of every one and a met2 VSS roof over all of them.
+# The roof keeps the tracks away from the plates above, so a bottom net only meets
+# its own plate and VSS.
+TRACK = 320  # landing under a via1, which it encloses by 85 on every side
+WIRE = 140  # the track between landings
+SHIELD = 140
+ROOF_MARGIN = 200  # roof beyond the outer shields
+SHIELD_TAIL = 600  # shields run past the signal tracks to land their via1 on the roof
+
+# TOP-PLATE TRACKS
 TOP_PITCH = 3200
-BOTTOM_TRACK = 800  # met2
-BOTTOM_PITCH = 1300
-TOP_BUS = 1200  # met4
-BOTTOM_BUS = 800  # met1
+
+# BUSES
+BUS = 800
+TOP_BUS = 1200  # met4, encloses a via4
 BUS_SPACE = 600
 BUS_MARGIN = 1500
+BUS_SHIELD = 400  # met3 VSS line between two bottom-plate buses, wide enough for a via2
 
 
 class LayoutError(ValueError):
@@ -35,62 +41,90 @@ class Frame:
     pitch_x: int
     pitch_y: int
     top_offsets: tuple
-    bottom_offsets: tuple
+    track_offsets: tuple  # bottom-plate tracks, from the bundle centre
+    shield_offsets: tuple
+    roof_half: int
     centre: int
+    pad: int  # met2 landing under each via2, square
+    hole: int  # opening in the roof around a landing pad, square
 
 
 def frame(kit, params):
     side = um(unit_side_um(kit, params.unit_ff))
     groups = len(params.groups)
     grid = kit.grid_nm
+    rule = kit.rule
 
     # Top tracks pass over the plate and land on it with a via4 each.
     top_offsets = tuple((2 * index - (groups - 1)) * TOP_PITCH // 2 for index in range(groups))
     centre = side // 2 // grid * grid
-    via = kit.rule("via4.size") // 2 + kit.rule("via4.met4_enclosure")
-    if centre + top_offsets[0] - via < PLATE_INSET or centre + top_offsets[-1] + via > side - PLATE_INSET:
+    via = rule("via4.size") // 2 + rule("via4.met4_enclosure")
+    enclosure = rule("capm.met3_enclosure")
+    if centre + top_offsets[0] - via < -enclosure or centre + top_offsets[-1] + via > side + enclosure:
         raise LayoutError(f"{groups} top tracks do not fit over a {side / 1000} um unit")
 
-    tracks = groups + 1
-    bottom_offsets = tuple(
-        (2 * index - (tracks - 1)) * BOTTOM_PITCH // 2 // grid * grid for index in range(tracks)
+    # Signal tracks alternate with shields, both ends shielded.
+    space = rule("met1.space")
+    pitch = TRACK // 2 + space + SHIELD + space + TRACK // 2
+    track_offsets = tuple((2 * index - (groups - 1)) * pitch // 2 for index in range(groups))
+    shield_offsets = tuple(offset - pitch // 2 for offset in track_offsets) + (track_offsets[-1] + pitch // 2,)
+    roof_half = shield_offsets[-1] + SHIELD // 2 + ROOF_MARGIN
+    if 2 * roof_half >= rule("met2.wide_width"):
+        raise LayoutError(f"a {2 * roof_half / 1000} um roof would fall under the wide-metal rules")
+    if roof_half > centre + enclosure:
+        raise LayoutError(f"the bottom-plate bundle of {groups} tracks is wider than a unit")
+
+    pad = rule("via2.size") + 2 * rule("via2.met2_enclosure")
+    hole = pad + 2 * rule("met2.space")
+
+    pitch_x = side + STRIP + rule("capm.unrelated_met3_space")
+    pitch_x = -(-pitch_x // (2 * grid)) * 2 * grid
+    pitch_y = max(
+        side + 2 * enclosure + rule("capm.bottom_plate_space"),
+        (groups - 1) * TOP_PITCH + rule("met5.width") + rule("met5.space"),
     )
-
-    pitch_x = side + STRIP + UNRELATED_MET3 + 20
-    pitch_y = max(side + PLATE_GAP_Y, (groups - 1) * TOP_PITCH + TOP_TRACK + kit.rule("met5.space"))
     pitch_y = -(-pitch_y // (2 * grid)) * 2 * grid
-    return Frame(side, pitch_x, pitch_y, top_offsets, bottom_offsets, centre)
+    return Frame(side, pitch_x, pitch_y, top_offsets, track_offsets, shield_offsets, roof_half, centre, pad, hole)
 
 
-def draw_unit(painter, fr, x, y, top_track, bottom_track, dummy):
+def _square(centre_x, centre_y, size):
+    return centre_x - size // 2, centre_y - size // 2, centre_x + size // 2, centre_y + size // 2
+
+
+def pad_x(kit, fr, x):
+    return x + fr.side + kit.rule("capm.via2_space") + kit.rule("via2.size") // 2
+
+
+def draw_unit(painter, fr, x, y, track_y, top_track, dummy):
     a = fr.side
     rule = painter.kit.rule
+    enclosure = rule("capm.met3_enclosure")
+    plate = (x - enclosure, y - enclosure, x + a + STRIP, y + a + enclosure)
     painter.rect("capm", x, y, x + a, y + a)
-    painter.rect("met3", x - 140, y - 140, x + a + STRIP, y + a + 140)
-    via_array(
-        painter, "via3",
-        x + TOP_VIA_INSET, y + TOP_VIA_INSET, x + a - TOP_VIA_INSET, y + a - TOP_VIA_INSET,
-        rule("via3.size"), rule("via3.space"),
-    )
-    painter.rect("met4", x + PLATE_INSET, y + PLATE_INSET, x + a - PLATE_INSET, y + a - PLATE_INSET)
+    painter.rect("met3", *plate)
+    inset = rule("capm.via3_enclosure")
+    via_array(painter, "via3", x + inset, y + inset, x + a - inset, y + a - inset, rule("via3.size"), rule("via3.space"))
 
-    # bottom plate down to its met2 track
-    cut = rule("via2.size")
-    ty = y + fr.centre + fr.bottom_offsets[bottom_track]
-    for low in (ty - 300, ty + 100):
-        painter.rect("via2", x + a + STRIP_CUT, low, x + a + STRIP_CUT + cut, low + cut)
+    # The top plate covers its own bottom plate, strip included, so that no wire above
+    # the unit sees the bottom plate.
+    painter.rect("met4", *plate)
 
+    # bottom plate down through a stacked via2 and via1 to its track
+    px = pad_x(painter.kit, fr, x)
+    painter.rect("via2", *_square(px, track_y, rule("via2.size")))
     if dummy:
-        # Dummies short their plates in the strip, so both sit on VSS.
-        cut = rule("via3.size")
-        top = y + a - 180
-        painter.rect("via3", x + a + STRIP_CUT - 10, top - cut, x + a + STRIP_CUT - 10 + cut, top)
-        painter.rect("met4", x + a - 100, top - cut - 65, x + a + STRIP_CUT - 10 + cut + 65, top + 65)
+        # Dummies land on the roof and short their plates in the strip, so both sit on VSS.
+        size = rule("via3.size")
+        vx = x + a + rule("capm.via3_space")
+        painter.rect("via3", vx, y + a - 2 * size, vx + size, y + a - size)
         return
+    painter.rect("met2", *_square(px, track_y, fr.pad))
+    painter.rect("via1", *_square(px, track_y, rule("via1.size")))
+    painter.rect("met1", *_square(px, track_y, TRACK))
 
     size = rule("via4.size")
-    vy = y + fr.centre + fr.top_offsets[top_track] - size // 2
     vx = x + fr.centre - size // 2
+    vy = y + fr.centre + fr.top_offsets[top_track] - size // 2
     painter.rect("via4", vx, vy, vx + size, vy + size)
 
 
@@ -102,60 +136,105 @@ def draw(kit_name="sky130", params=None):
     fr = frame(kit, params)
     grid = place(params)
     names = params.names
-    nets = names + ["VSS"]
     rows, columns = params.rows + 2, params.columns + 2
     painter = Painter.new(kit, "cap_array")
     rule = kit.rule
+    core_rows = range(1, rows - 1)
+
+    def bundle_y(row):
+        return row * fr.pitch_y + fr.centre
 
     # UNITS
+    holes = kdb.Region()
+    first = {}  # leftmost landing of each group in each row
     for (row, column), owner in grid.items():
         x, y = column * fr.pitch_x, row * fr.pitch_y
         dummy = owner == DUMMY
-        ring_row = row in (0, rows - 1)
-        bottom = 0 if ring_row else nets.index("VSS" if dummy else owner)
-        top = None if dummy else names.index(owner)
-        draw_unit(painter, fr, x, y, top, bottom, dummy)
+        group = None if dummy else names.index(owner)
+        track_y = bundle_y(row) + (0 if dummy else fr.track_offsets[group])
+        draw_unit(painter, fr, x, y, track_y, group, dummy)
+        if not dummy:
+            px = pad_x(kit, fr, x)
+            holes.insert(kdb.Box(*_square(px, track_y, fr.hole)))
+            first[row, owner] = min(px, first.get((row, owner), px))
 
-    # BOTTOM TRACKS AND BUSES
-    array_right = (columns - 1) * fr.pitch_x + fr.side + STRIP
-    bus_x = {
-        net: array_right + BUS_MARGIN + index * (BOTTOM_BUS + BUS_SPACE) for index, net in enumerate(nets)
-    }
-    spans = {net: [] for net in nets}
+    # BOTTOM-PLATE BUSES
+    # One met3 bus per group right of the array, a VSS line between neighbours, and a
+    # VSS bus last that takes every roof.
+    space = rule("met3.space")
+    left = (columns - 1) * fr.pitch_x + fr.side + STRIP + BUS_MARGIN
+    buses = {}
+    shields = []
+    for index, name in enumerate(names):
+        buses[name] = (left, left + BUS)
+        left += BUS + space
+        shields.append((left, left + BUS_SHIELD))
+        left += BUS_SHIELD + space
+    vss_bus = (left, left + BUS)
+    right = vss_bus[1]
+
+    # BOTTOM-PLATE BUNDLES
+    last_bus = buses[names[-1]][1]
+    shield_start = pad_x(kit, fr, fr.pitch_x) - TRACK - SHIELD_TAIL
+    shield_end = last_bus + SHIELD_TAIL
+    via1 = rule("via1.size")
     for row in range(rows):
-        ring_row = row in (0, rows - 1)
-        for index, net in enumerate(["VSS"] if ring_row else nets):
-            ty = row * fr.pitch_y + fr.centre + fr.bottom_offsets[index]
-            low, high = ty - BOTTOM_TRACK // 2, ty + BOTTOM_TRACK // 2
-            painter.rect("met2", -140, low, bus_x[net] + BOTTOM_BUS, high)
-            enclosure = rule("via1.met1_enclosure")
-            via_array(
-                painter, "via1",
-                bus_x[net] + enclosure, low + enclosure, bus_x[net] + BOTTOM_BUS - enclosure, high - enclosure,
-                rule("via1.size"), rule("via1.space"),
-            )
-            spans[net] += [low, high]
-    for net in nets:
-        x = bus_x[net]
-        painter.rect("met1", x, min(spans[net]), x + BOTTOM_BUS, max(spans[net]))
-        painter.label("met1.label", "VSS" if net == "VSS" else f"{net}_BOT", x + BOTTOM_BUS // 2, max(spans[net]) - 400)
+        centre = bundle_y(row)
+        roof = kdb.Region(kdb.Box(0, centre - fr.roof_half, right, centre + fr.roof_half))
+        if row in core_rows:
+            for index, name in enumerate(names):
+                if (row, name) not in first:
+                    continue
+                track_y = centre + fr.track_offsets[index]
+                bus_x = sum(buses[name]) // 2
+                painter.rect("met1", first[row, name], track_y - WIRE // 2, bus_x, track_y + WIRE // 2)
+                painter.rect("met1", *_square(bus_x, track_y, TRACK))
+                painter.rect("met2", *_square(bus_x, track_y, fr.pad))
+                painter.rect("via1", *_square(bus_x, track_y, via1))
+                painter.rect("via2", *_square(bus_x, track_y, rule("via2.size")))
+                holes.insert(kdb.Box(*_square(bus_x, track_y, fr.hole)))
+            for offset in fr.shield_offsets:
+                shield_y = centre + offset
+                painter.rect("met1", shield_start, shield_y - SHIELD // 2, shield_end, shield_y + SHIELD // 2)
+                for end in (shield_start + TRACK // 2, shield_end - TRACK // 2):
+                    painter.rect("met1", *_square(end, shield_y, TRACK))
+                    painter.rect("via1", *_square(end, shield_y, via1))
+        painter.polygons("met2", roof - holes)
 
-    # TOP TRACKS AND BUSES
+        # roof up to the VSS lines and bus
+        for low, high in shields + [vss_bus]:
+            painter.rect("via2", *_square((low + high) // 2, centre, rule("via2.size")))
+
+    bottom = bundle_y(0) - fr.roof_half
+    top = bundle_y(rows - 1) + fr.roof_half
+    for low, high in shields + [vss_bus]:
+        painter.rect("met3", low, bottom, high, top)
+    painter.label("met3.label", "VSS", sum(vss_bus) // 2, top - BUS)
+    for index, name in enumerate(names):
+        low, high = buses[name]
+        ys = [bundle_y(row) + fr.track_offsets[index] for row in core_rows]
+        painter.rect("met3", low, min(ys) - fr.pad // 2, high, max(ys) + fr.pad // 2)
+        painter.label("met3.label", f"{name}_BOT", (low + high) // 2, max(ys))
+
+    # TOP-PLATE TRACKS AND BUSES
     via = rule("via4.size")
     enclosure = rule("via4.met5_enclosure")
-    centres = {name: -BUS_MARGIN - TOP_BUS // 2 - index * (TOP_BUS + BUS_SPACE) for index, name in enumerate(names)}
+    track = rule("met5.width")
+    bus_centres = {
+        name: -BUS_MARGIN - TOP_BUS // 2 - index * (TOP_BUS + BUS_SPACE) for index, name in enumerate(names)
+    }
     top_spans = {name: [] for name in names}
-    for row in range(1, rows - 1):
+    for row in core_rows:
         for index, name in enumerate(names):
-            ty = row * fr.pitch_y + fr.centre + fr.top_offsets[index]
-            left = centres[name] - via // 2 - enclosure - 10
-            painter.rect("met5", left, ty - TOP_TRACK // 2, (columns - 1) * fr.pitch_x + fr.side, ty + TOP_TRACK // 2)
-            cx = centres[name] - via // 2
+            ty = bundle_y(row) + fr.top_offsets[index]
+            left = bus_centres[name] - via // 2 - enclosure
+            painter.rect("met5", left, ty - track // 2, (columns - 1) * fr.pitch_x + fr.side, ty + track // 2)
+            cx = bus_centres[name] - via // 2
             painter.rect("via4", cx, ty - via // 2, cx + via, ty + via // 2)
-            top_spans[name] += [ty - TOP_TRACK // 2, ty + TOP_TRACK // 2]
+            top_spans[name] += [ty - TOP_BUS // 2, ty + TOP_BUS // 2]
     for name in names:
-        x = centres[name] - TOP_BUS // 2
+        x = bus_centres[name] - TOP_BUS // 2
         painter.rect("met4", x, min(top_spans[name]), x + TOP_BUS, max(top_spans[name]))
-        painter.label("met4.label", f"{name}_TOP", centres[name], max(top_spans[name]) - 400)
+        painter.label("met4.label", f"{name}_TOP", bus_centres[name], max(top_spans[name]) - TOP_BUS)
 
     return painter

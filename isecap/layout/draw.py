@@ -1,5 +1,3 @@
-"""Shape drawing in integer nanometres on a kit's manufacturing grid."""
-
 import klayout.db as kdb
 
 
@@ -42,6 +40,15 @@ class Painter:
         if x1 >= x2 or y1 >= y2:
             raise ValueError(f"empty {name} rectangle ({x1}, {y1}, {x2}, {y2})")
         (cell or self.cell).shapes(self.index(name)).insert(kdb.Box(x1, y1, x2, y2))
+
+    def polygons(self, name, region, cell=None):
+        for polygon in region.each_merged():
+            for point in polygon.each_point_hull():
+                self.check(point.x, point.y)
+            for hole in range(polygon.holes()):
+                for point in polygon.each_point_hole(hole):
+                    self.check(point.x, point.y)
+            (cell or self.cell).shapes(self.index(name)).insert(polygon)
 
     def label(self, name, text, x, y, cell=None):
         self.check(x, y)
