@@ -18,7 +18,7 @@ First review
    * - 1
      - Finite gain leaves charge on C1 and on the parasitics at X, and that charge is thrown away when X goes back to VCOM in P1. The lost fraction grows with the distance of VOUT from VM. At ff 85 C with a core gain of 530, a 20 mV step near VCOM + 0.3 V comes out about 4 % short against the 2 % limit, and the ramp bows by about twice the INL limit.
      - high
-     - The core must keep A0 at 2000 (66 dB) or more at both ends of the span at every corner. All four core devices start at L = 1 um, and a gain-boosted cascode is the next option. The budget carries the leak term (1 + Cx/C1) |VOUT - VM| / (A0 dVIN).
+     - The core must keep A0 at 2000 (66 dB) or more at both ends of the span at every corner. All four core devices start at L = 1 um, and a gain-boosted cascode is the next option. The budget carries the leak term (1 + Cx/C1) \|VOUT - VM\| / (A0 dVIN).
      - ``inverter`` bench, row inverter_gain (planned); ``transfer`` bench gain_error and inl at ff (planned)
    * - 2
      - Charge released onto the floating nodes B and Y was not budgeted, and charge left on G was referred to C3 alone, while C2 receives it multiplied by (1 + C1/C3). S7 opens at the output level, so its channel charge moves with the signal and bends the ramp by up to 1.5 % of span.
@@ -75,7 +75,7 @@ A second reading of the plan and the specification gave five more cases. Each wa
    * - 1
      - A next stage on the same CLK joins its empty C1 to Y in P1, while C2 floats against X at VCOM. The held charge is shared, so VOUT falls halfway to VCOM in every cycle. A bench load of 1 pF that stays charged hides this. On the inverted CLK the charge survives, but Y dips by about 0.2 V at the start of P2, and with the budgeted gm the rest of that dip at the sampling time is more than 0.1 % of a 20 mV step.
      - high
-     - A next stage samples VOUT in its own P2, on the inverted CLK. Every integrator bench loads VOUT with 1 pF reset to VCOM in P1 and joined in P2, and the core is sized for the dip. The plain 1 pF is not a valid load.
+     - A next stage samples VOUT during P2 of this stage, which is its own P1 on the inverted CLK. Every integrator bench loads VOUT with 1 pF reset to VCOM in P1 and joined in P2, and the core is sized for the dip. The plain 1 pF is not a valid load.
      - ``studies/next_stage_load`` (ideal elements, run by ``python3 studies/next_stage_load/run.py``): 299.7, 149.8, 74.9 mV over the first three cycles on the same CLK; on the inverted CLK a 202 mV dip and 58 uV (0.29 % of 20 mV) left after 8.1 time constants of 60 ns. ``transfer`` bench with the switched load (planned)
    * - 2
      - All three sign-off corners skew NMOS and PMOS alike, so only the crossings reach sf and fs, where VM moves and one side of the core loses headroom. They run only the shortest bench, which keeps VOUT near VCOM and never sees the gain at the span ends.
@@ -97,3 +97,103 @@ A second reading of the plan and the specification gave five more cases. Each wa
      - high
      - The shared core and bias are not fixed until a core keeps A0 >= 2000 with 0.34 V at each rail on SG13G2. The probe found none among the ten cascoded stacks it tried, at L = 0.5 to 2 um. Headroom is not the only cause, because the gain misses at VCOM as well, and ff is worse than ss. Another core topology is needed on SG13G2, and gain boosting alone adds no headroom.
      - ``studies/core_headroom`` (ideal cascode bias sources, run by ``python3 studies/core_headroom/run.py``): with one bias per corner, the best SG13G2 stack at ss keeps 630 and 666 V/V at the span ends, and the weaker span end of every size falls to 7 to 32 V/V at ff. No size reaches 2000 at any level or corner, even with a separate bias at each level. ``inverter`` bench on SG13G2, row inverter_gain (planned)
+
+Review of the first cells and the core probes
+---------------------------------------------
+
+The plan was read again against the first two cells, a random draw of layout faults and probes of candidate cores, and five findings followed. The figures in the failing cases are those of the plan's review. Of them, only finding 9 was rerun here: the ``ratio`` bench on the first array gave a loop error of -2.56, -2.27 and -2.90 % at tt, ss and ff, as the review had found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The first cap_array ran a met2 track of every bottom-plate net under every unit. Its extraction held 43 fF from A to X, 72 fF from Y to X and 51 fF from A to Y, so C1 against C2 as the summing node sees them was 2.3 to 2.9 % low. The ``ratio`` bench held every other net at AC ground, so it read each group on its own and reported 0.03 %.
+     - high
+     - No A or Y wire may run beside or under X or G without VSS between them. The bottom-plate tracks now run on met1 under a met2 VSS roof with VSS tracks between them, and each top plate covers its own bottom plate (``doc/cap_array.rst``). Locked rows cap_loop_ratio (within +-0.5 %) and cap_g_coupling (at most 3 fF) on both kits.
+     - ``ratio`` bench, rows cap_loop_ratio, cap_g_coupling and cap_loop_ratio_mismatch on SKY130 (built, 0.072 % and 0.24 fF at worst); the bench figures against a hand calculation in ``tests/test_ratio_bench.py``; the same rows on SG13G2 (planned)
+   * - 10
+     - The switch bench read the transmission gate at three levels only and found 6.6 kohm at ss, while the gate peaks between them, at about 45 kohm near VCOM + 110 mV. At ss, 1.62 V and 0 C the NMOS threshold with its body at VSS is 0.885 V and the PMOS threshold 1.02 V, so over a band above mid-rail neither device conducts.
+     - high
+     - The switch bench sweeps the span in steps of at most 10 mV. The transmission gate takes a body connection, with isolated wells tied to VCOM or to the source side.
+     - ``switch`` bench with the fine sweep, row switch_ron (planned, listed on ``signoff/pending``); integrator settling at ss (planned)
+   * - 11
+     - The current of a plain cascoded inverter spreads by a factor of 55 over the corners. Its gain at the span ends at ff 85 C was 1534 and 1620 V/V on SKY130 and 7 to 32 V/V on SG13G2.
+     - high
+     - The core limits its own current with a header and a footer biased from the mirror, in triode at ss. A SKY130 probe kept at least 23000 V/V at the span ends with 2.1 to 6.0 uA. The core must reach an effective Gm of 80 uS at every corner, with a limit of at least 10 uA for the dip of the switched load.
+     - ``inverter`` bench, row inverter_gain (planned); ``transfer`` bench settling and supply current (planned)
+   * - 12
+     - The array still passed lvs with all 30 dummies deleted, because shorted devices are dropped, and a swap of one C2 and one C3 unit moved two centroids by 3.4 and 1.1 um and passed every check.
+     - high
+     - A geometry check reads the GDS for the dummy count, the centroids and the guard rings, and the fault dummy_ring_removed runs it as a command.
+     - geometry check, with the three survivors of the random fault draw as its cases, and fault dummy_ring_removed (planned)
+   * - 13
+     - On SG13G2 no stack of transistors alone kept 1000 V/V at the span ends at tt and ff; the best current-limited stack gave 515 to 571 V/V. The low-voltage NMOS has a gm/gds of only 20 to 28 at L = 1 um.
+     - high
+     - A study of at least three SG13G2 core topologies comes before any SG13G2 integrator work. Gain boosting with ideal auxiliary amplifiers of gain 30 reached 1021 to 1661 V/V at ff, so low-voltage auxiliary amplifiers are tried first.
+     - SG13G2 core study and the ``inverter`` bench on SG13G2 (planned)
+
+Review of the revised core and wiring
+-------------------------------------
+
+A further reading of the revised plan, with short SKY130 transients of the P2 loop on ideal switches, gave five more findings. None of them was rerun here, because none of their parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - With its footer biased from a mirror diode at a 10 uA limit, the core gave 67 uS at ss, and with the 20 kohm allowed for S2 and S4 the judged step settled only to 0.47 % against 0.1 %. The budget had given the whole of P2 to the amplifier and left out the switch resistance in series with C1.
+     - high
+     - The effective Gm of at least 80 uS is measured with the mirror-biased limiting device in place and the switch resistance in the loop, and the limit is 20 uA. With every core width doubled and a 20 uA limit the step settled to 0.010 %.
+     - ``inverter`` bench Gm; the P2 settling check of the amplifier cells; ``transfer`` bench settling at ss (planned)
+   * - 15
+     - When the header and the footer both limit, the one input device that still works is starved. At ff a header biased from a PMOS diode at 10 uA cut Gm from 125 to 5.8 uS, and the ramp stopped at 0.88 and 1.05 V.
+     - high
+     - Exactly one device limits the current, and the other is driven fully on.
+     - ``inverter`` bench Gm at every corner (planned)
+   * - 16
+     - Charge drawn through a capacitance from G to Y or to N comes through C3 and moves X. 10 fF from G to Y turned a 20.02 mV step into 19.68 mV, and 1 fF from G to N added 3.5 % at VOUT = 1.18 V. The wiring rule shielded X only.
+     - high
+     - G is shielded like X. Locked row cap_g_coupling holds G to A and G to Y at 3 fF at most in the array, and the block keeps at most 0.3 fF from G to N.
+     - ``ratio`` bench, row cap_g_coupling (built, 0.24 fF); the G-to-N limit of the integrator layout and the ``transfer`` bench (planned)
+   * - 17
+     - The gain target assumed that VM sits at VCOM. At ss VM is 0.59 V, so the top of the span lies 0.52 V away and the leak is 1.7 times larger, about 1.8 % at A0 = 2000.
+     - medium
+     - The gain target follows the largest measured \|VOUT - VM\|, about 3500 V/V on SKY130 and 2800 V/V on SG13G2. The locked stretch row of 66 dB stays as it is.
+     - ``inverter`` bench, which prints VM (planned)
+   * - 18
+     - With the footer limiting, VM = VDD - VSG of the input PMOS follows VDD (dVM/dVDD of 0.71 at tt and 0.99 at ff), and C3 passes the ripple into every step. 10 mV at 10 kHz on VDD gave 28.9 dB at ff against the 50 dB stretch row.
+     - medium
+     - The limiting device is chosen per kit with the PSRR in view. A limiting header gave dVM/dVDD = 0.003 but put VM at 0.58 V. The ``inverter`` bench reports dVM/dVDD.
+     - ``psrr`` bench, stretch row psrr (planned)
+
+Finding of the array repair
+---------------------------
+
+The loop figure of finding 9 does not hold the whole error that the array gives the integrator, which came out of ``studies/array_in_the_loop`` during the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Y floats in P1 while A moves from VCOM to VIN, so a capacitance from A to Y moves Y by C_AY / C_Y, and that charge stays in C2. The loop row counts only the capacitance into X and cannot see it. The first array read -2.56 % on the loop row but stepped 1.69 % high in an ideal-switch integrator at tt, because its 51 fF from A to Y added 4.2 %.
+     - medium
+     - The ``ratio`` bench prints a_y_ff and step_error_pct, the step error that the array gives the integrator with ideal switches and amplifier. The rerouted array keeps 1.26 fF from A to Y and a step error of 0.17 % at tt and 0.20 % at ff. No locked row holds these figures, so the case stays on ``signoff/pending``.
+     - ``ratio`` bench figures against a hand calculation and, once, against the transient of ``studies/array_in_the_loop`` (built); ``transfer`` bench gain_error on the block (planned)
