@@ -241,7 +241,7 @@ def main():
     print(f"date: {datetime.datetime.now().astimezone().strftime('%Y-%m-%d %H:%M %Z')}")
     print(f"checkout: {checkout}")
     print(f"simulator: {simulator}")
-    print(f"models: {models()}")
+    print(f"models: $PDK_ROOT/{models().relative_to(os.environ['PDK_ROOT'])}")
     print()
     print("NETLISTS")
     for number, case in enumerate(cases, 1):

@@ -35,7 +35,7 @@ Only the MiM model matters here, so each deck includes what `sky130_fd_pr__cap_m
 | ss | fet_ss, res_high, cap_high | 0 °C | 1.62 V | 0.810 V | 1141.8 fF |
 | ff | fet_ff, res_low, cap_low | 85 °C | 1.95 V | 0.975 V | 868.6 fF |
 
-C2 is 8 × `sw_cap_mim_ca` × (7.755 µm + `sw_cap_mim_dw`)², computed by hand from the parameter files.
+C2 is 8 × `sw_cap_mim_ca` × (7.755 µm + `sw_cap_mim_dw`)² with the values of the parameter files. At tt it matches the plate figure of the ratio bench.
 
 `benches/ratio.sp` runs with the same header, composed the way signoff composes a bench (title line, header, cells, the rest of the deck).
 
@@ -47,11 +47,11 @@ python3 studies/array_in_the_loop/run.py [NETLIST ...] [--coupled NETLIST] > stu
 
 The runner needs Python 3, ngspice on the PATH and `PDK_ROOT`. It checks that each netlist holds `cap_array` with the ports in the order above, runs the integrator and the ratio bench at tt, ss and ff, and prints its command line, date, checkout and ngspice version above the table. `--coupled` adds a case in which 50 fF is placed from C1_BOT to C2_BOT (A to Y) inside the given subcircuit. Without any netlist, run.py runs `signoff extract signoff/primitives_sky130.toml cap_array` from the repository root and takes `build/extracted/cap_array.spice`, then `build/sky130/cap_array.spice`, and the latter with the 50 fF coupling. A failed extraction, a missing netlist, an ngspice error or a missing figure stops the runner with a message and a non-zero exit.
 
-`results.txt` was written on 2026-12-24 by the command that it prints, on the build of commit a9b6c7d (the study's own files not yet committed), with ngspice-45. It took about 10 s. The netlists were:
+`results.txt` was written on 2026-12-24 by the command that it prints, on the build of commit a9b6c7d (checked out at 6e519c6, whose later changes touch only documents and this study), with ngspice-45. It took about 10 s. The netlists were:
 
 | Netlist | Contents |
 | --- | --- |
-| 1 | the array as first drawn (commit f7fe82e, bottom-plate tracks of every group under every unit), built in a worktree of that commit and extracted there with `signoff extract signoff/primitives_sky130.toml cap_array`, then copied to /tmp |
+| 1 | `build/first_array/cap_array.spice`, the array as first drawn (commit f7fe82e, bottom-plate tracks of every group under every unit), built in a worktree of that commit and extracted there with `signoff extract signoff/primitives_sky130.toml cap_array`, then copied into the build folder |
 | 2 | `build/extracted/cap_array.spice`, the same extraction of the rerouted array of commit a9b6c7d |
 | 3 | `build/sky130/cap_array.spice`, the schematic, MiM units only |
 | 4 | the schematic with 50 fF from C1_BOT to C2_BOT |
