@@ -95,6 +95,16 @@ def pad_x(kit, fr, x):
     return x + fr.side + kit.rule("capm.via2_space") + kit.rule("via2.size") // 2
 
 
+def landing(painter, fr, x, y):
+    """A via2 over a via1 from met3 down to a met1 track; returns the opening it needs in the roof."""
+    rule = painter.kit.rule
+    painter.rect("via2", *_square(x, y, rule("via2.size")))
+    painter.rect("met2", *_square(x, y, fr.pad))
+    painter.rect("via1", *_square(x, y, rule("via1.size")))
+    painter.rect("met1", *_square(x, y, TRACK))
+    return kdb.Box(*_square(x, y, fr.hole))
+
+
 def draw_unit(painter, fr, x, y, track_y, top_track, dummy):
     a = fr.side
     rule = painter.kit.rule
@@ -109,23 +119,22 @@ def draw_unit(painter, fr, x, y, track_y, top_track, dummy):
     # the unit sees the bottom plate.
     painter.rect("met4", *plate)
 
-    # bottom plate down through a stacked via2 and via1 to its track
+    # bottom plate down to its track
     px = pad_x(painter.kit, fr, x)
-    painter.rect("via2", *_square(px, track_y, rule("via2.size")))
     if dummy:
         # Dummies land on the roof and short their plates in the strip, so both sit on VSS.
+        painter.rect("via2", *_square(px, track_y, rule("via2.size")))
         size = rule("via3.size")
         vx = x + a + rule("capm.via3_space")
         painter.rect("via3", vx, y + a - 2 * size, vx + size, y + a - size)
-        return
-    painter.rect("met2", *_square(px, track_y, fr.pad))
-    painter.rect("via1", *_square(px, track_y, rule("via1.size")))
-    painter.rect("met1", *_square(px, track_y, TRACK))
+        return None
+    hole = landing(painter, fr, px, track_y)
 
     size = rule("via4.size")
     vx = x + fr.centre - size // 2
     vy = y + fr.centre + fr.top_offsets[top_track] - size // 2
     painter.rect("via4", vx, vy, vx + size, vy + size)
+    return hole
 
 
 def draw(kit_name="sky130", params=None):
@@ -152,10 +161,10 @@ def draw(kit_name="sky130", params=None):
         dummy = owner == DUMMY
         group = None if dummy else names.index(owner)
         track_y = bundle_y(row) + (0 if dummy else fr.track_offsets[group])
-        draw_unit(painter, fr, x, y, track_y, group, dummy)
-        if not dummy:
+        hole = draw_unit(painter, fr, x, y, track_y, group, dummy)
+        if hole is not None:
+            holes.insert(hole)
             px = pad_x(kit, fr, x)
-            holes.insert(kdb.Box(*_square(px, track_y, fr.hole)))
             first[row, owner] = min(px, first.get((row, owner), px))
 
     # BOTTOM-PLATE BUSES
@@ -188,11 +197,7 @@ def draw(kit_name="sky130", params=None):
                 track_y = centre + fr.track_offsets[index]
                 bus_x = sum(buses[name]) // 2
                 painter.rect("met1", first[row, name], track_y - WIRE // 2, bus_x, track_y + WIRE // 2)
-                painter.rect("met1", *_square(bus_x, track_y, TRACK))
-                painter.rect("met2", *_square(bus_x, track_y, fr.pad))
-                painter.rect("via1", *_square(bus_x, track_y, via1))
-                painter.rect("via2", *_square(bus_x, track_y, rule("via2.size")))
-                holes.insert(kdb.Box(*_square(bus_x, track_y, fr.hole)))
+                holes.insert(landing(painter, fr, bus_x, track_y))
             for offset in fr.shield_offsets:
                 shield_y = centre + offset
                 painter.rect("met1", shield_start, shield_y - SHIELD // 2, shield_end, shield_y + SHIELD // 2)
