@@ -15,6 +15,11 @@ def sky130_header(vdd=1.8, temp=27):
     return f'.lib "{library}" tt\n.temp {temp}\n.param vdd={vdd}\n'
 
 
+def bare_header(vdd=1.8, temp=27):
+    """No models, for benches run on a stand-in cell of ideal elements."""
+    return f".temp {temp}\n.param vdd={vdd}\n"
+
+
 def capacitor_header(vdd=1.8, temp=27):
     """Only what the MiM model needs at tt, which loads in a fraction of the time of the whole library."""
     combined = pathlib.Path(needs.variable("PDK_ROOT")) / "sky130A/libs.tech/combined/continuous"

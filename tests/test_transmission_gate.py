@@ -7,6 +7,7 @@ from isecap.circuits.transmission_gate import TransmissionGateParams
 from tests import needs
 
 PORTS = ["A", "B", "CK", "CKB", "VDD", "VSS"]
+WELL_PORTS = ["A", "B", "CK", "CKB", "NBODY", "PBODY", "VSS"]
 SIZE = {"wn": 2.0, "wp": 4.0, "fingers": 3}
 
 
@@ -42,6 +43,19 @@ def test_port_order():
     assert ports == PORTS
 
 
+def test_port_order_with_wells():
+    ports, _ = subckt(netlist(**SIZE, body="wells"))
+    assert ports == WELL_PORTS
+
+
+@pytest.mark.parametrize("body, nbody, pbody", [("rails", "VSS", "VDD"), ("wells", "NBODY", "PBODY")])
+def test_every_device_has_the_body_of_its_well(body, nbody, pbody):
+    _, devices = subckt(netlist(**SIZE, body=body))
+    assert len(devices) == 4 * SIZE["fingers"]
+    assert {device["b"] for device in devices if "nfet" in device["model"]} == {nbody}
+    assert {device["b"] for device in devices if "pfet" in device["model"]} == {pbody}
+
+
 @pytest.mark.parametrize("node", ["A", "B"])
 def test_dummies_are_half_size_on_their_node(node):
     _, devices = subckt(netlist(**SIZE, dummies=node))
@@ -70,6 +84,8 @@ def test_no_dummies():
         {"dummies": "C"},
         {"l": 0.1502},
         {"wn": 0.845},
+        {"body": "substrate"},
+        {"body": None},
     ],
 )
 def test_bad_parameter(change):
@@ -89,4 +105,42 @@ def test_default_layout_pins():
     from isecap.layout.transmission_gate import draw
     from tests.layout_scan import labels
 
-    assert labels(draw("sky130")) == set(PORTS)
+    assert labels(draw("sky130")) == set(WELL_PORTS)
+
+
+def test_layout_pins_on_the_rails():
+    needs.package("klayout")
+    from isecap.layout.transmission_gate import draw
+    from tests.layout_scan import labels
+
+    assert labels(draw("sky130", {**SIZE, "body": "rails"})) == set(PORTS)
+
+
+def diffusions(painter, implant):
+    import klayout.db as kdb
+
+    def region(name):
+        return kdb.Region(painter.cell.begin_shapes_rec(painter.index(name))).merged()
+
+    return region("diff") & region(implant), region("nwell"), region("dnwell")
+
+
+def test_nmos_sits_in_the_isolated_p_well():
+    needs.package("klayout")
+    from isecap.layout.transmission_gate import draw
+
+    nmos, nwell, dnwell = diffusions(draw("sky130", {**SIZE, "body": "wells"}), "nsdm")
+    assert not nmos.is_empty()
+    assert (nmos - dnwell).is_empty()
+    assert (nmos & nwell).is_empty()
+    hole = dnwell - nwell
+    assert hole.count() == 1
+    assert (nmos - hole).is_empty()
+
+
+def test_rails_draw_no_deep_well():
+    needs.package("klayout")
+    from isecap.layout.transmission_gate import draw
+
+    nmos, _, dnwell = diffusions(draw("sky130", {**SIZE, "body": "rails"}), "nsdm")
+    assert not nmos.is_empty() and dnwell.is_empty()

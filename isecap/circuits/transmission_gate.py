@@ -5,8 +5,8 @@ from decimal import Decimal
 
 from isecap import kits
 
-PORTS = ("A", "B", "CK", "CKB", "VDD", "VSS")
 SIDES = ("A", "B", None)
+BODIES = ("rails", "wells")
 GRID_NM = 5
 
 
@@ -17,6 +17,7 @@ class TransmissionGateParams:
     l: float = 0.15  # um
     fingers: int = None  # per switch device
     dummies: str = "B"  # node that carries the dummies, or None
+    body: str = "rails"  # "rails": VSS and VDD; "wells": isolated wells on NBODY and PBODY
 
     def __post_init__(self):
         validate(self)
@@ -72,6 +73,9 @@ def validate(params):
     if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers <= 0:
         raise ValueError(f"fingers must be a positive whole number, not {fingers!r}")
 
+    if params.body not in BODIES:
+        raise ValueError(f"body must be 'rails' or 'wells', not {params.body!r}")
+
     if params.dummies not in SIDES:
         raise ValueError(f"dummies must be 'A', 'B' or None, not {params.dummies!r}")
     if params.dummies:
@@ -82,9 +86,16 @@ def validate(params):
                 )
 
 
-# Sized with benches/switch.sp for 6.6 kohm at mid-rail at ss, 1.62 V and 0 C, the worst corner.
-# The NMOS is one wide finger because the narrower bins of nfet_01v8 have a higher threshold there.
-DEFAULT = TransmissionGateParams(wn=8.5, wp=3.5, l=0.15, fingers=1, dummies="B")
+# Sized with benches/switch.sp for at most 10 kohm at every level of VCOM +-0.3 V at ss, 1.62 V and 0 C,
+# with the NMOS body at VCOM - 0.3 V and the PMOS body at VCOM + 0.3 V (studies/switch_body), and for
+# at most 10 pA out of a held B at ff and 85 C. Two fingers put B on the shared inner diffusion.
+DEFAULT = TransmissionGateParams(wn=4, wp=5.5, l=0.15, fingers=2, dummies="B", body="wells")
+
+
+def ports(params):
+    if params.body == "wells":
+        return ("A", "B", "CK", "CKB", "NBODY", "PBODY", "VSS")
+    return ("A", "B", "CK", "CKB", "VDD", "VSS")
 
 
 def coerce(params):
@@ -123,16 +134,17 @@ def check_kit(kit, params):
 
 def devices(params):
     """Yield (name, kind, drain, gate, source, body, width_nm), one entry per drawn finger."""
+    nbody, pbody = ("NBODY", "PBODY") if params.body == "wells" else ("VSS", "VDD")
     for index in range(params.fingers):
-        yield f"n{index}", "n", "B", "CK", "A", "VSS", params.wn_nm
+        yield f"n{index}", "n", "B", "CK", "A", nbody, params.wn_nm
     for index in range(params.fingers):
-        yield f"p{index}", "p", "B", "CKB", "A", "VDD", params.wp_nm
+        yield f"p{index}", "p", "B", "CKB", "A", pbody, params.wp_nm
     if params.dummies:
         node = params.dummies
         for index in range(params.fingers):
-            yield f"dn{index}", "n", node, "CKB", node, "VSS", params.wn_nm // 2
+            yield f"dn{index}", "n", node, "CKB", node, nbody, params.wn_nm // 2
         for index in range(params.fingers):
-            yield f"dp{index}", "p", node, "CK", node, "VDD", params.wp_nm // 2
+            yield f"dp{index}", "p", node, "CK", node, pbody, params.wp_nm // 2
 
 
 def _primitives(kit):
@@ -152,7 +164,7 @@ def module(kit_name, params=None):
     length = Decimal(params.l_nm) / 1000
 
     cell = h.Module(name="transmission_gate")
-    for port in PORTS:
+    for port in ports(params):
         cell.add(h.Port(name=port))
 
     for name, kind, drain, gate, source, body, width in devices(params):

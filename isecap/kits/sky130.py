@@ -18,6 +18,7 @@ KIT = Kit(
     mim_grow_um=0.15,
     layers={
         "nwell": (64, 20),
+        "dnwell": (64, 18),
         "diff": (65, 20),
         "tap": (65, 44),
         "poly": (66, 20),
@@ -114,5 +115,8 @@ KIT = Kit(
         "mos.nwell_ptap_space": 130,  # difftap.11
         "mos.nwell_width": 840,  # nwell.1
         "mos.diff_space": 270,  # difftap.3
+        # isolated p-well
+        "dnwell.nwell_outside": 400,  # nwell.5a, the n-well ring beyond the deep n-well edge
+        "dnwell.nwell_inside": 1030,  # nwell.6, the deep n-well beyond the edge of the n-well hole
     },
 )

@@ -33,6 +33,8 @@ NWELL_NDIFF_SPACE = KIT.rule("mos.nwell_ndiff_space")
 NWELL_PTAP_SPACE = KIT.rule("mos.nwell_ptap_space")
 NWELL_WIDTH = KIT.rule("mos.nwell_width")
 DIFF_SPACE = KIT.rule("mos.diff_space")
+DNWELL_NWELL_OUTSIDE = KIT.rule("dnwell.nwell_outside")
+DNWELL_NWELL_INSIDE = KIT.rule("dnwell.nwell_inside")
 
 # Derived pitches
 SD_CONTACT = LICON_GATE_SPACE + LICON + LICON_GATE_SPACE

@@ -96,15 +96,24 @@ def draw(kit_name, params=None):
 
     wn, wp, length, fingers = params.wn_nm, params.wp_nm, params.l_nm, params.fingers
     node = params.dummies
+    wells = params.body == "wells"
     span = mos.diff_length(length, fingers)
 
     # FLOORPLAN
+    # With isolated wells the NMOS sits in a hole of the n-well ring over the deep n-well,
+    # and its own p+ tap runs below its gate row in place of the substrate ring.
     column_overhang = mos.column_x(length, 0) - (vias.wire - mos.LICON) // 2
     left = RING + PSDM_MARGIN
+    if wells:
+        hole_edge = RING + mos.NWELL_PTAP_SPACE + mos.DNWELL_NWELL_OUTSIDE + mos.DNWELL_NWELL_INSIDE
+        left = max(left, hole_edge + mos.NWELL_NDIFF_SPACE)
     if node:
         side_route = RING + met1_space + vias.overhang
         left = max(left, side_route + vias.wire + met2_space + vias.overhang - column_overhang)
     n_bottom = RING + mos.TAP_NEAR
+    if wells:
+        body_tap_bottom = hole_edge + mos.NWELL_PTAP_SPACE
+        n_bottom = body_tap_bottom + mos.TAP_WIDTH + mos.TAP_NEAR
     n_top = n_bottom + wn
     p_bottom = n_top + MIDDLE
     p_top = p_bottom + wp
@@ -183,12 +192,38 @@ def draw(kit_name, params=None):
     _tap_strip(painter, n_tap, "nsdm")
     well = Box(left, p_bottom, p_right, n_tap.y2).grow(mos.NWELL_DIFF_ENCLOSURE)
     painter.rect("nwell", *well.tuple())
-    painter.label("met1.label", "VDD", *_centre(n_tap))
+    painter.label("met1.label", "PBODY" if wells else "VDD", *_centre(n_tap))
+
+    # ISOLATED P-WELL
+    if wells:
+        n_right = (nmos_dummy if node else nmos).diff.x2
+        hole = Box(hole_edge, hole_edge, n_right + mos.NWELL_NDIFF_SPACE, n_top + mos.NWELL_NDIFF_SPACE)
+        outside = mos.DNWELL_NWELL_OUTSIDE + mos.DNWELL_NWELL_INSIDE
+        ring = Box(hole.x1 - outside, hole.y1 - outside, max(hole.x2 + outside, well.x2), well.y2)
+        for strip in (
+            Box(ring.x1, ring.y1, ring.x2, hole.y1),
+            Box(ring.x1, ring.y1, hole.x1, hole.y2),
+            Box(hole.x2, ring.y1, ring.x2, hole.y2),
+            Box(ring.x1, hole.y2, ring.x2, ring.y2),
+        ):
+            painter.rect("nwell", *strip.tuple())
+        painter.rect("dnwell", *ring.grow(-mos.DNWELL_NWELL_OUTSIDE).tuple())
+        body_tap = Box(
+            hole.x1 + mos.NWELL_PTAP_SPACE,
+            body_tap_bottom,
+            hole.x2 - mos.NWELL_PTAP_SPACE,
+            body_tap_bottom + mos.TAP_WIDTH,
+        )
+        _tap_strip(painter, body_tap, "psdm")
+        painter.label("met1.label", "NBODY", *_centre(body_tap))
+        well = ring
 
     # SUBSTRATE RING
     right = p_right + PSDM_MARGIN
     if right_route is not None:
         right = max(right, right_route + vias.wire + vias.overhang + met1_space)
+    if wells:
+        right = max(right, well.x2 + mos.NWELL_PTAP_SPACE)
     top = well.y2 + mos.NWELL_PTAP_SPACE + RING
     bottom_strip = _ring(painter, Box(0, 0, right + RING, top))
     painter.label("met1.label", "VSS", *_centre(bottom_strip))

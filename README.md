@@ -31,9 +31,9 @@ The run needs these on the PATH. They come with the machine and are not installe
 | cell | SKY130 | SG13G2 |
 |---|---|---|
 | cap_array | built; drc, lvs, pex, cap_ratio, cap_loop_ratio, cap_g_coupling and the mismatch row cap_loop_ratio_mismatch pass in `signoff/primitives_sky130.toml` | not built |
-| transmission_gate | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`. The switch bench samples three levels only, so the stretch row switch_ron stays on `signoff/pending` | not built |
+| transmission_gate | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`. The switch bench sweeps VCOM +-0.3 V in 10 mV steps with the wells at the edges of the span, and the stretch row switch_ron and the row switch_hold_leak pass | not built |
 
-The configuration as a whole ends in `SIGNOFF OPEN`, because the phase_gap and bootstrap_stress rows have no cell yet. The wiring of cap_array and its measured couplings are described in `doc/cap_array.rst`.
+The configuration as a whole ends in `SIGNOFF OPEN`, because the phase_gap and bootstrap_stress rows have no cell yet. The wiring of cap_array and its measured couplings are described in `doc/cap_array.rst`, and the body connection of transmission_gate in `doc/transmission_gate.rst`.
 
 Everything else of the plan is listed in `signoff/pending`, which is the one list of what is not met. `.ci/run` prints it at the end.
 
