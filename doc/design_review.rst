@@ -120,8 +120,8 @@ The plan was read again against the first two cells, a random draw of layout fau
    * - 10
      - The switch bench read the transmission gate at three levels only and found 6.6 kohm at ss, while the gate peaks between them, at about 45 kohm near VCOM + 110 mV. At ss, 1.62 V and 0 C the NMOS threshold with its body at VSS is 0.885 V and the PMOS threshold 1.02 V, so over a band above mid-rail neither device conducts.
      - high
-     - The switch bench sweeps the span in steps of at most 10 mV. The transmission gate takes a body connection, with isolated wells tied to VCOM or to the source side.
-     - ``switch`` bench with the fine sweep, row switch_ron (planned, listed on ``signoff/pending``); integrator settling at ss (planned)
+     - The switch bench sweeps the span in steps of at most 10 mV. The transmission gate takes a body connection. With ``body="wells"`` the NMOS sits in an isolated p-well and both bodies are pins, which the integrator ties to VCOM - span and VCOM + span, so no junction of a held node is forward-biased (``doc/transmission_gate.rst``, ``studies/switch_body``).
+     - ``switch`` bench with the fine sweep, rows switch_ron and switch_hold_leak (built); the stand-in gate with a peak between grid points in ``tests/test_switch_bench.py``; the generator of the two body levels (planned, listed on ``signoff/pending``); integrator settling at ss (planned)
    * - 11
      - The current of a plain cascoded inverter spreads by a factor of 55 over the corners. Its gain at the span ends at ff 85 C was 1534 and 1620 V/V on SKY130 and 7 to 32 V/V on SG13G2.
      - high
