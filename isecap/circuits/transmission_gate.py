@@ -92,6 +92,11 @@ def validate(params):
 DEFAULT = TransmissionGateParams(wn=4, wp=5.5, l=0.15, fingers=2, dummies="B", body="wells")
 
 
+def body_nets(params):
+    """The nets of the NMOS and PMOS bodies."""
+    return ("NBODY", "PBODY") if params.body == "wells" else ("VSS", "VDD")
+
+
 def ports(params):
     if params.body == "wells":
         return ("A", "B", "CK", "CKB", "NBODY", "PBODY", "VSS")
@@ -134,7 +139,7 @@ def check_kit(kit, params):
 
 def devices(params):
     """Yield (name, kind, drain, gate, source, body, width_nm), one entry per drawn finger."""
-    nbody, pbody = ("NBODY", "PBODY") if params.body == "wells" else ("VSS", "VDD")
+    nbody, pbody = body_nets(params)
     for index in range(params.fingers):
         yield f"n{index}", "n", "B", "CK", "A", nbody, params.wn_nm
     for index in range(params.fingers):

@@ -1,5 +1,7 @@
+import klayout.db as kdb
+
 from isecap import kits
-from isecap.circuits.transmission_gate import check_kit, coerce
+from isecap.circuits.transmission_gate import body_nets, check_kit, coerce
 from isecap.layout import mos_sky130 as mos
 from isecap.layout.draw import Painter, via_array
 from isecap.layout.mos_sky130 import Box
@@ -97,6 +99,7 @@ def draw(kit_name, params=None):
     wn, wp, length, fingers = params.wn_nm, params.wp_nm, params.l_nm, params.fingers
     node = params.dummies
     wells = params.body == "wells"
+    nbody, pbody = body_nets(params)
     span = mos.diff_length(length, fingers)
 
     # FLOORPLAN
@@ -192,7 +195,7 @@ def draw(kit_name, params=None):
     _tap_strip(painter, n_tap, "nsdm")
     well = Box(left, p_bottom, p_right, n_tap.y2).grow(mos.NWELL_DIFF_ENCLOSURE)
     painter.rect("nwell", *well.tuple())
-    painter.label("met1.label", "PBODY" if wells else "VDD", *_centre(n_tap))
+    painter.label("met1.label", pbody, *_centre(n_tap))
 
     # ISOLATED P-WELL
     if wells:
@@ -200,13 +203,7 @@ def draw(kit_name, params=None):
         hole = Box(hole_edge, hole_edge, n_right + mos.NWELL_NDIFF_SPACE, n_top + mos.NWELL_NDIFF_SPACE)
         outside = mos.DNWELL_NWELL_OUTSIDE + mos.DNWELL_NWELL_INSIDE
         ring = Box(hole.x1 - outside, hole.y1 - outside, max(hole.x2 + outside, well.x2), well.y2)
-        for strip in (
-            Box(ring.x1, ring.y1, ring.x2, hole.y1),
-            Box(ring.x1, ring.y1, hole.x1, hole.y2),
-            Box(hole.x2, ring.y1, ring.x2, hole.y2),
-            Box(ring.x1, hole.y2, ring.x2, ring.y2),
-        ):
-            painter.rect("nwell", *strip.tuple())
+        painter.polygons("nwell", kdb.Region(kdb.Box(*ring.tuple())) - kdb.Region(kdb.Box(*hole.tuple())))
         painter.rect("dnwell", *ring.grow(-mos.DNWELL_NWELL_OUTSIDE).tuple())
         body_tap = Box(
             hole.x1 + mos.NWELL_PTAP_SPACE,
@@ -215,7 +212,7 @@ def draw(kit_name, params=None):
             body_tap_bottom + mos.TAP_WIDTH,
         )
         _tap_strip(painter, body_tap, "psdm")
-        painter.label("met1.label", "NBODY", *_centre(body_tap))
+        painter.label("met1.label", nbody, *_centre(body_tap))
         well = ring
 
     # SUBSTRATE RING
