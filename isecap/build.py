@@ -8,7 +8,7 @@ import sys
 from isecap import kits
 
 CELLS = {
-    "sky130": ["cap_array", "transmission_gate"],
+    "sky130": ["cap_array", "transmission_gate", "cascode_inverter", "bias_mirror"],
     "sg13g2": [],
 }
 

@@ -1,13 +1,11 @@
-import math
 import numbers
-from dataclasses import dataclass, fields
-from decimal import Decimal
+from dataclasses import dataclass
 
 from isecap import kits
+from isecap.circuits.common import GRID_NM, build_module, from_mapping, length_nm, to_nm, write
 
 SIDES = ("A", "B", None)
 BODIES = ("rails", "wells")
-GRID_NM = 5
 
 
 @dataclass(frozen=True)
@@ -24,13 +22,7 @@ class TransmissionGateParams:
 
     @classmethod
     def from_mapping(cls, values):
-        names = [item.name for item in fields(cls)]
-        unknown = sorted(set(values) - set(names))
-        if unknown:
-            raise ValueError(
-                f"unknown transmission gate parameter {', '.join(unknown)}; the parameters are {', '.join(names)}"
-            )
-        return cls(**values)
+        return from_mapping("transmission gate", cls, values)
 
     @property
     def wn_nm(self):
@@ -45,27 +37,9 @@ class TransmissionGateParams:
         return to_nm(self.l)
 
 
-def to_nm(value_um):
-    return int(round(value_um * 1000))
-
-
-def _length(params, name):
-    value = getattr(params, name)
-    if value is None:
-        raise ValueError(f"{name} is missing")
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a number in um, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be a positive length in um, not {value!r}")
-    nm = value * 1000
-    if abs(nm - round(nm)) > 1e-6 or round(nm) % GRID_NM:
-        raise ValueError(f"{name} = {value} um is off the {GRID_NM} nm grid")
-    return int(round(nm))
-
-
 def validate(params):
-    widths = {name: _length(params, name) for name in ("wn", "wp")}
-    _length(params, "l")
+    widths = {name: length_nm(name, getattr(params, name)) for name in ("wn", "wp")}
+    length_nm("l", params.l)
 
     fingers = params.fingers
     if fingers is None:
@@ -138,52 +112,27 @@ def check_kit(kit, params):
 
 
 def devices(params):
-    """Yield (name, kind, drain, gate, source, body, width_nm), one entry per drawn finger."""
+    """Yield (name, kind, drain, gate, source, body, width_nm, length_nm), one entry per drawn finger."""
     nbody, pbody = body_nets(params)
+    length = params.l_nm
     for index in range(params.fingers):
-        yield f"n{index}", "n", "B", "CK", "A", nbody, params.wn_nm
+        yield f"n{index}", "n", "B", "CK", "A", nbody, params.wn_nm, length
     for index in range(params.fingers):
-        yield f"p{index}", "p", "B", "CKB", "A", pbody, params.wp_nm
+        yield f"p{index}", "p", "B", "CKB", "A", pbody, params.wp_nm, length
     if params.dummies:
         node = params.dummies
         for index in range(params.fingers):
-            yield f"dn{index}", "n", node, "CKB", node, nbody, params.wn_nm // 2
+            yield f"dn{index}", "n", node, "CKB", node, nbody, params.wn_nm // 2, length
         for index in range(params.fingers):
-            yield f"dp{index}", "p", node, "CK", node, pbody, params.wp_nm // 2
-
-
-def _primitives(kit):
-    from sky130_hdl21.primitives.prim_dicts import xtors
-
-    found = {module.name: module for module in xtors.values()}
-    return {"n": found[kit.nmos], "p": found[kit.pmos]}
+            yield f"dp{index}", "p", node, "CK", node, pbody, params.wp_nm // 2, length
 
 
 def module(kit_name, params=None):
-    import hdl21 as h
-
     kit = kits.get(kit_name)
     params = coerce(params)
     check_kit(kit, params)
-    primitive = _primitives(kit)
-    length = Decimal(params.l_nm) / 1000
-
-    cell = h.Module(name="transmission_gate")
-    for port in ports(params):
-        cell.add(h.Port(name=port))
-
-    for name, kind, drain, gate, source, body, width in devices(params):
-        device = primitive[kind](w=Decimal(width) / 1000, l=length)
-        nets = {"d": drain, "g": gate, "s": source, "b": body}
-        cell.add(device(**{pin: getattr(cell, net) for pin, net in nets.items()}), name=name)
-    return cell
+    return build_module(kit, "transmission_gate", ports(params), devices(params))
 
 
 def netlist(kit_name, params=None):
-    import io
-
-    import hdl21 as h
-
-    text = io.StringIO()
-    h.netlist(module(kit_name, params), text, fmt="spice")
-    return text.getvalue()
+    return write(module(kit_name, params))

@@ -82,6 +82,7 @@ KIT = Kit(
         "met3.width": 300,
         "met3.space": 300,
         "met3.wide_space": 400,
+        "met3.area": 240000,  # met3.6, in nm2
         "met4.width": 300,
         "met4.space": 300,
         "met4.wide_space": 400,

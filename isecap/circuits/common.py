@@ -1,0 +1,120 @@
+import io
+import math
+import numbers
+from dataclasses import dataclass, fields
+from decimal import Decimal
+
+GRID_NM = 5
+
+
+def to_nm(value_um):
+    return int(round(value_um * 1000))
+
+
+def length_nm(name, value):
+    """A positive length in um on the drawing grid, returned in nm."""
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a number in um, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive length in um, not {value!r}")
+    nm = value * 1000
+    if abs(nm - round(nm)) > 1e-6 or round(nm) % GRID_NM:
+        raise ValueError(f"{name} = {value} um is off the {GRID_NM} nm grid")
+    return int(round(nm))
+
+
+def count(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value <= 0:
+        raise ValueError(f"{name} must be a positive whole number, not {value!r}")
+    return int(value)
+
+
+def from_mapping(kind, cls, values):
+    names = [item.name for item in fields(cls)]
+    unknown = sorted(set(values) - set(names))
+    if unknown:
+        raise ValueError(f"unknown {kind} parameter {', '.join(unknown)}; the parameters are {', '.join(names)}")
+    return cls(**values)
+
+
+@dataclass(frozen=True)
+class Device:
+    """A transistor drawn as fingers of one width and length, in um."""
+
+    width: float  # each finger
+    length: float
+    fingers: int = 1
+
+    def check(self, name):
+        length_nm(f"{name} width", self.width)
+        length_nm(f"{name} length", self.length)
+        count(f"{name} fingers", self.fingers)
+
+    @property
+    def width_nm(self):
+        return to_nm(self.width)
+
+    @property
+    def length_nm(self):
+        return to_nm(self.length)
+
+
+def device(name, value):
+    """Accept a Device or a mapping of its fields."""
+    if isinstance(value, Device):
+        result = value
+    elif hasattr(value, "keys"):
+        result = from_mapping(f"{name} device", Device, value)
+    else:
+        raise ValueError(f"{name} is a Device or a mapping of width, length and fingers, not {value!r}")
+    result.check(name)
+    return result
+
+
+def check_size(kit, name, width_nm, length_nm_):
+    """Raise ValueError where a finger is smaller than the kit can draw."""
+    try:
+        smallest = {"width": kit.rule("mos.gate_width_min"), "length": kit.rule("mos.length_min")}
+    except KeyError:
+        raise ValueError(f"no transistor rules for kit {kit.name} yet") from None
+    if width_nm < smallest["width"]:
+        raise ValueError(f"{name} = {width_nm / 1000} um is below the {smallest['width'] / 1000} um minimum of {kit.name}")
+    if length_nm_ < smallest["length"]:
+        raise ValueError(
+            f"the length of {name}, {length_nm_ / 1000} um, is below the {smallest['length'] / 1000} um minimum of {kit.name}"
+        )
+
+
+def primitives(kit):
+    from sky130_hdl21.primitives.prim_dicts import xtors
+
+    found = {module.name: module for module in xtors.values()}
+    return {"n": found[kit.nmos], "p": found[kit.pmos]}
+
+
+def build_module(kit, name, ports, entries):
+    """An Hdl21 module of one transistor per entry (name, kind, drain, gate, source, body, width_nm, length_nm)."""
+    import hdl21 as h
+
+    primitive = primitives(kit)
+    cell = h.Module(name=name)
+    for port in ports:
+        cell.add(h.Port(name=port))
+    for entry_name, kind, drain, gate, source, body, width, length in entries:
+        for net in (drain, gate, source, body):
+            if not hasattr(cell, net):
+                cell.add(h.Signal(name=net))
+        transistor = primitive[kind](w=Decimal(width) / 1000, l=Decimal(length) / 1000)
+        nets = {"d": drain, "g": gate, "s": source, "b": body}
+        cell.add(transistor(**{pin: getattr(cell, net) for pin, net in nets.items()}), name=entry_name)
+    return cell
+
+
+def write(module):
+    import hdl21 as h
+
+    text = io.StringIO()
+    h.netlist(module, text, fmt="spice")
+    return text.getvalue()

@@ -1,0 +1,194 @@
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from isecap.layout import mos_sky130 as mos
+from isecap.layout.draw import Painter, via_array
+from isecap.layout.mos_sky130 import Box
+
+ROW_GAP = 400  # between device outlines, which include their implants (nsd.2 and psd.2 take 380)
+TAP_GAP = 400  # from a device outline to the implant of a tap strip
+NWELL_PTAP_GAP = 400  # from the n-well edge to the implant of the substrate tap below it
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    kind: str  # "n" or "p"
+    width: int  # nm, each finger
+    length: int
+    fingers: int
+    drain: str
+    gate: str
+    source: str
+
+
+class _Vias:
+    """Via1 and via2 cuts with their landing pads."""
+
+    def __init__(self, painter):
+        kit = painter.kit
+        self.painter = painter
+        self.size = kit.rule("via1.size")
+        self.side = mos.VIA1_MET_ENCLOSURE
+        self.end = kit.rule("via1.met1_enclosure")
+        self.via2 = kit.rule("via2.size")
+        self.via2_enclosure = max(kit.rule("via2.met2_enclosure"), kit.rule("via2.met3_enclosure"))
+        self.via2_pad = self.via2 + 2 * self.via2_enclosure
+
+    def via1(self, x, y, met1_axis):
+        """A via1 with its lower left corner at (x, y). met2 takes the long pad along x."""
+        cut = Box(x, y, x + self.size, y + self.size)
+        met1 = cut.grow(self.end, self.side) if met1_axis == "h" else cut.grow(self.side, self.end)
+        self.painter.rect("via1", *cut.tuple())
+        self.painter.rect("met1", *met1.tuple())
+        self.painter.rect("met2", *cut.grow(self.end, self.side).tuple())
+
+    def via2_at(self, centre_x, centre_y):
+        half = self.via2 // 2
+        cut = Box(centre_x - half, centre_y - half, centre_x + half, centre_y + half)
+        self.painter.rect("via2", *cut.tuple())
+        pad = cut.grow(self.via2_enclosure)
+        self.painter.rect("met2", *pad.tuple())
+        self.painter.rect("met3", *pad.tuple())
+
+
+def _outline(kit, row):
+    """Outline of a row drawn at the origin, from a scratch drawing."""
+    scratch = Painter.new(kit, "scratch")
+    return mos.draw(scratch, row.kind, row.width, row.length, row.fingers, 0, 0, "bottom").outline
+
+
+def _tap_strip(painter, box, implant):
+    painter.rect("tap", *box.tuple())
+    painter.rect(implant, *box.grow(mos.IMPLANT_ENCLOSURE).tuple())
+    painter.rect("li", *box.tuple())
+    across = (mos.TAP_WIDTH - mos.LICON) // 2
+    licons = Box(box.x1 + mos.LICON_TAP_END, box.y1 + across, box.x2 - mos.LICON_TAP_END, box.y2 - across)
+    mcons = Box(box.x1 + mos.MCON_MET1_END, box.y1 + across, box.x2 - mos.MCON_MET1_END, box.y2 - across)
+    via_array(painter, "licon", *licons.tuple(), mos.LICON, mos.LICON_SPACE)
+    via_array(painter, "mcon", *mcons.tuple(), mos.MCON, mos.MCON_SPACE)
+
+
+def draw(painter, rows, ports, supply="VDD", ground="VSS"):
+    """Draw PMOS rows over NMOS rows, each net on a met2 strap per row and a met3 trunk on the left.
+
+    The PMOS rows share one n-well tied to supply, and the NMOS rows sit on substrate tied to
+    ground. Every port is labelled on its trunk.
+    """
+    kit = painter.kit
+    vias = _Vias(painter)
+    met2_space = kit.rule("met2.space")
+    met3_space = max(kit.rule("met3.space"), kit.rule("met3.wide_space"))
+    trunk_width = max(kit.rule("met3.width"), vias.via2_pad)
+    trunk_pitch = trunk_width + met3_space
+    strap = vias.via2_pad  # every met2 strap is as tall as a via2 landing
+    # The source strap sits a strap space above the gate strap, and the drain strap as far below the top.
+    gate_centre = -(mos.GATE_MET1_NEAR + mos.GATE_MET1_FAR) // 2
+    source_centre = gate_centre + strap + met2_space
+    for row in rows:
+        if row.width - 2 * source_centre - strap < met2_space:
+            raise ValueError(f"row {row.name} is {row.width} nm wide, too narrow for its source and drain straps")
+
+    nets = []
+    for row in rows:
+        for net in (row.source, row.drain, row.gate):
+            if net not in nets:
+                nets.append(net)
+    for net in (supply, ground):
+        if net not in nets:
+            nets.append(net)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ValueError(f"no device or tap reaches port {', '.join(missing)}")
+
+    # TRUNKS
+    # One met3 trunk per net, left of the devices. Straps run out to them over the gap.
+    x0 = len(nets) * trunk_pitch + met3_space + vias.end
+    trunk_x = {net: index * trunk_pitch + trunk_width // 2 for index, net in enumerate(nets)}
+    trunk_x = {net: x - x % 5 for net, x in trunk_x.items()}
+    reach = {net: [] for net in nets}
+
+    def run_to_trunk(net, y_centre, x_end):
+        left = trunk_x[net] - vias.via2_pad // 2
+        painter.rect("met2", left, y_centre - strap // 2, x_end, y_centre + strap // 2)
+        vias.via2_at(trunk_x[net], y_centre)
+        reach[net].append(y_centre)
+
+    # FLOORPLAN, top down
+    pmos_rows = [row for row in rows if row.kind == "p"]
+    nmos_rows = [row for row in rows if row.kind == "n"]
+    right = x0 + max(mos.diff_length(row.length, row.fingers) for row in rows)
+    y = 0
+    taps = []
+
+    def tap(net, implant, top):
+        box = Box(x0, top - mos.TAP_WIDTH, right, top)
+        _tap_strip(painter, box, implant)
+        taps.append((net, box))
+        return box
+
+    well_top = None
+    if pmos_rows:
+        well_top = y
+        strip = tap(supply, "nsdm", y - mos.NWELL_DIFF_ENCLOSURE)
+        y = strip.y1 - mos.IMPLANT_ENCLOSURE - TAP_GAP
+    placed = []
+    for group in (pmos_rows, nmos_rows):
+        if group is nmos_rows and nmos_rows:
+            if pmos_rows:
+                strip = tap(supply, "nsdm", y - mos.IMPLANT_ENCLOSURE + 0)
+                well_bottom = strip.y1 - mos.NWELL_DIFF_ENCLOSURE
+                painter.rect("nwell", x0 - mos.NWELL_DIFF_ENCLOSURE, well_bottom, right + mos.NWELL_DIFF_ENCLOSURE, well_top)
+                y = well_bottom - NWELL_PTAP_GAP
+            strip = tap(ground, "psdm", y - mos.IMPLANT_ENCLOSURE)
+            y = strip.y1 - mos.IMPLANT_ENCLOSURE - TAP_GAP
+        for row in group:
+            outline = _outline(kit, row)
+            bottom = y - outline.y2 - 0  # diffusion origin so that the outline top sits at y
+            device = mos.draw(painter, row.kind, row.width, row.length, row.fingers, x0, bottom, "bottom")
+            placed.append((row, device))
+            y = bottom + outline.y1 - ROW_GAP
+    if nmos_rows:
+        tap(ground, "psdm", y + ROW_GAP - TAP_GAP - mos.IMPLANT_ENCLOSURE)
+    elif pmos_rows:
+        strip = tap(supply, "nsdm", y + ROW_GAP - TAP_GAP - mos.IMPLANT_ENCLOSURE)
+        painter.rect("nwell", x0 - mos.NWELL_DIFF_ENCLOSURE, strip.y1 - mos.NWELL_DIFF_ENCLOSURE,
+                     right + mos.NWELL_DIFF_ENCLOSURE, well_top)
+
+    # STRAPS
+    for row, device in placed:
+        low = device.diff.y1 + source_centre - vias.size // 2
+        high = device.diff.y2 - source_centre - vias.size // 2
+        for net, columns, via_y in ((row.source, device.sources, low), (row.drain, device.drains, high)):
+            for column in columns:
+                vias.via1(column.x1 + vias.side, via_y, "v")
+            run_to_trunk(net, via_y + vias.size // 2, columns[-1].x2 + vias.end - vias.side)
+        gate = device.gate
+        gate_via_y = (gate.y1 + gate.y2) // 2 - vias.size // 2
+        gate_via_y -= gate_via_y % 5
+        vias.via1(gate.x1 + vias.end, gate_via_y, "h")
+        run_to_trunk(row.gate, gate_via_y + vias.size // 2, gate.x1 + vias.end + vias.size + vias.end)
+
+    for net, box in taps:
+        centre_y = (box.y1 + box.y2) // 2
+        centre_y -= centre_y % 5
+        left = trunk_x[net] - vias.via2_pad // 2
+        painter.rect("met1", left, box.y1, box.x2, box.y2)
+        via_x = trunk_x[net] - vias.size // 2
+        via_x -= via_x % 5
+        vias.via1(via_x, centre_y - vias.size // 2, "h")
+        run_to_trunk(net, centre_y, via_x + vias.size + vias.end)
+
+    # A trunk with one strap still keeps the met3 minimum area (met3.6).
+    shortest = -(-kit.rule("met3.area") // trunk_width)
+    shortest += -shortest % 10
+    for net in nets:
+        x = trunk_x[net]
+        low, high = min(reach[net]), max(reach[net])
+        half = max(vias.via2_pad, shortest - (high - low)) // 2
+        painter.rect("met3", x - trunk_width // 2, low - half, x - trunk_width // 2 + trunk_width, high + half)
+        if net in ports:
+            middle = (low + high) // 2
+            painter.label("met3.label", net, x - x % 5 if x % 5 else x, middle - middle % 5)
+    return placed
