@@ -126,7 +126,7 @@ The plan was read again against the first two cells, a random draw of layout fau
      - The current of a plain cascoded inverter spreads by a factor of 55 over the corners. Its gain at the span ends at ff 85 C was 1534 and 1620 V/V on SKY130 and 7 to 32 V/V on SG13G2.
      - high
      - The core limits its own current with a header and a footer biased from the mirror, in triode at ss. A SKY130 probe kept at least 23000 V/V at the span ends with 2.1 to 6.0 uA. The core must reach an effective Gm of 80 uS at every corner, with a limit of at least 10 uA for the dip of the switched load.
-     - ``inverter`` bench, row inverter_gain (planned); ``transfer`` bench settling and supply current (planned)
+     - ``inverter`` bench on SKY130, row inverter_gain: at least 82.09 dB (12700 V/V) over VCOM +-0.3 V in 10 mV steps with 4.8 to 20.1 uA, header limiting near 20 uA (built); SG13G2 (planned); ``transfer`` bench settling and supply current (planned)
    * - 12
      - The array still passed lvs with all 30 dummies deleted, because shorted devices are dropped, and a swap of one C2 and one C3 unit moved two centroids by 3.4 and 1.1 um and passed every check.
      - high
@@ -141,7 +141,7 @@ The plan was read again against the first two cells, a random draw of layout fau
 Review of the revised core and wiring
 -------------------------------------
 
-A further reading of the revised plan, with short SKY130 transients of the P2 loop on ideal switches, gave five more findings. None of them was rerun here, because none of their parts is built yet.
+A further reading of the revised plan, with short SKY130 transients of the P2 loop on ideal switches, gave five more findings. Findings 14, 15, 17 and 18 are now measured on SKY130 by the ``inverter`` bench and ``studies/core_loop`` (``doc/cascode_inverter.rst``). Finding 16 waits for the integrator layout.
 
 .. list-table::
    :header-rows: 1
@@ -156,12 +156,12 @@ A further reading of the revised plan, with short SKY130 transients of the P2 lo
      - With its footer biased from a mirror diode at a 10 uA limit, the core gave 67 uS at ss, and with the 20 kohm allowed for S2 and S4 the judged step settled only to 0.47 % against 0.1 %. The budget had given the whole of P2 to the amplifier and left out the switch resistance in series with C1.
      - high
      - The effective Gm of at least 80 uS is measured with the mirror-biased limiting device in place and the switch resistance in the loop, and the limit is 20 uA. With every core width doubled and a 20 uA limit the step settled to 0.010 %.
-     - ``inverter`` bench Gm; the P2 settling check of the amplifier cells; ``transfer`` bench settling at ss (planned)
+     - ``inverter`` bench Gm with the mirror-biased header, at least 163 uS at ss (built on SKY130); ``studies/core_loop`` P2 with 20 kohm, 0.011 % at 470 ns at ss (schematic, ideal switches); ``transfer`` bench settling at ss (planned)
    * - 15
      - When the header and the footer both limit, the one input device that still works is starved. At ff a header biased from a PMOS diode at 10 uA cut Gm from 125 to 5.8 uS, and the ramp stopped at 0.88 and 1.05 V.
      - high
      - Exactly one device limits the current, and the other is driven fully on.
-     - ``inverter`` bench Gm at every corner (planned)
+     - ``inverter`` bench on SKY130: the header limits, the footer sits fully on with VBF at VDD, and Gm is 166 to 336 uS (built); SG13G2 (planned)
    * - 16
      - Charge drawn through a capacitance from G to Y or to N comes through C3 and moves X. 10 fF from G to Y turned a 20.02 mV step into 19.68 mV, and 1 fF from G to N added 3.5 % at VOUT = 1.18 V. The wiring rule shielded X only.
      - high
@@ -171,12 +171,12 @@ A further reading of the revised plan, with short SKY130 transients of the P2 lo
      - The gain target assumed that VM sits at VCOM. At ss VM is 0.59 V, so the top of the span lies 0.52 V away and the leak is 1.7 times larger, about 1.8 % at A0 = 2000.
      - medium
      - The gain target follows the largest measured \|VOUT - VM\|, about 3500 V/V on SKY130 and 2800 V/V on SG13G2. The locked stretch row of 66 dB stays as it is.
-     - ``inverter`` bench, which prints VM (planned)
+     - ``inverter`` bench, which prints VM (0.60 to 0.65 V on SKY130), and the own row inverter_gain_target of 73.1 dB, 4500 V/V for the 0.67 V at the top of the ff span (built on SKY130); SG13G2 (planned)
    * - 18
      - With the footer limiting, VM = VDD - VSG of the input PMOS follows VDD (dVM/dVDD of 0.71 at tt and 0.99 at ff), and C3 passes the ripple into every step. 10 mV at 10 kHz on VDD gave 28.9 dB at ff against the 50 dB stretch row.
      - medium
      - The limiting device is chosen per kit with the PSRR in view. A limiting header gave dVM/dVDD = 0.003 but put VM at 0.58 V. The ``inverter`` bench reports dVM/dVDD.
-     - ``psrr`` bench, stretch row psrr (planned)
+     - ``inverter`` bench dVM/dVDD on SKY130 with the header limiting: 0.035 at tt, 0.39 at ss where the header is in triode, 0.007 at ff (built); ``psrr`` bench, stretch row psrr (planned)
 
 Finding of the array repair
 ---------------------------

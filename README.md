@@ -32,8 +32,10 @@ The run needs these on the PATH. They come with the machine and are not installe
 |---|---|---|
 | cap_array | built; drc, lvs, pex, cap_ratio, cap_loop_ratio, cap_g_coupling and the mismatch row cap_loop_ratio_mismatch pass in `signoff/primitives_sky130.toml` | not built |
 | transmission_gate | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`. The switch bench sweeps VCOM +-0.3 V in 10 mV steps with the wells at the edges of the span, and the stretch row switch_ron and the row switch_hold_leak pass | not built |
+| cascode_inverter | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`. The inverter bench runs it on its bias_mirror over VCOM +-0.3 V in 10 mV steps, and the stretch row inverter_gain and the rows inverter_gain_target, inverter_gm, inverter_current and inverter_saturation pass | not built |
+| bias_mirror | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`, and the row bias_mirror_current passes | not built |
 
-The configuration as a whole ends in `SIGNOFF OPEN`, because the phase_gap and bootstrap_stress rows have no cell yet. The wiring of cap_array and its measured couplings are described in `doc/cap_array.rst`, and the body connection of transmission_gate in `doc/transmission_gate.rst`.
+The configuration as a whole ends in `SIGNOFF OPEN`, because the phase_gap and bootstrap_stress rows have no cell yet. The wiring of cap_array and its measured couplings are described in `doc/cap_array.rst`, the body connection of transmission_gate in `doc/transmission_gate.rst`, and the amplifier core with its mirror in `doc/cascode_inverter.rst`.
 
 Everything else of the plan is listed in `signoff/pending`, which is the one list of what is not met. `.ci/run` prints it at the end.
 

@@ -68,7 +68,7 @@ The runner needs `.venv/sky130` (from `make venvs`) for the generators, ngspice 
 
 ## Results
 
-`results.txt` was written by the command above on 2026-12-24 at 08:12 UTC, on commit 022cb87 with uncommitted changes (the generators of the core, the mirror and the gate were not yet committed), with ngspice-45. Every figure below is copied from it.
+`results.txt` was written by the command above on 2026-12-24 at 08:49 UTC, on commit 7226aea, with ngspice-45. The figures are the same as those of the first run at 08:12 UTC, on the same sizes before they were committed. Every figure below is copied from it.
 
 Auto-zero, VM from the tied core:
 
