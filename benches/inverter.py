@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-# inverter: open-loop gain, effective Gm, current, trip point and saturation of the cascode
-# inverter with its bias mirror, over VCOM +-span in 10 mV steps of the output.
-#
-# signoff runs this once per corner with SIGNOFF_HEADER, SIGNOFF_NETLIST (cascode_inverter
-# and bias_mirror), SIGNOFF_DIR and SIGNOFF_VDD set. It prints "name = value" figures and
-# exits non-zero when a simulation or a measurement fails.
-
 import math
 import os
 import pathlib

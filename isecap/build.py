@@ -1,5 +1,3 @@
-"""Write every cell's SPICE netlist and GDS for one kit."""
-
 import argparse
 import importlib
 import pathlib

@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 from isecap import kits
 from isecap.circuits.cascode_inverter import LIMITS
-from isecap.circuits.common import Device, build_module, check_size, device, from_mapping, write
+from isecap.circuits import common
+from isecap.circuits.common import Device, build_module, device, from_mapping, write
 
 PORTS = ("IBIAS", "VBH", "VBP", "VBN", "VBF", "VDD", "VSS")
 SIZES = ("reference", "pdiode", "ndiode", "follower", "tie", "fdiode")
@@ -48,21 +49,11 @@ DEFAULT = BiasMirrorParams(
 
 
 def coerce(params):
-    """Accept None (the default size), a mapping of parameters or BiasMirrorParams."""
-    if params is None:
-        return DEFAULT
-    if isinstance(params, BiasMirrorParams):
-        return params
-    if hasattr(params, "keys"):
-        return BiasMirrorParams.from_mapping(params)
-    raise ValueError(f"bias mirror parameters are a mapping or BiasMirrorParams, not {params!r}")
+    return common.coerce("bias mirror", BiasMirrorParams, DEFAULT, params)
 
 
 def check_kit(kit, params):
-    for name in SIZES:
-        size = getattr(params, name)
-        if size is not None:
-            check_size(kit, f"{name} width", size.width_nm, size.length_nm)
+    common.check_sizes(kit, params, SIZES)
 
 
 def branches(params):
@@ -89,11 +80,7 @@ def branches(params):
 
 
 def devices(params):
-    """Yield (name, kind, drain, gate, source, body, width_nm, length_nm), one entry per drawn finger."""
-    for name, kind, drain, gate, source, size in branches(params):
-        body = "VDD" if kind == "p" else "VSS"
-        for index in range(size.fingers):
-            yield f"{name}{index}", kind, drain, gate, source, body, size.width_nm, size.length_nm
+    return common.finger_entries(branches(params))
 
 
 def module(kit_name, params=None):

@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
 from isecap import kits
-from isecap.circuits.common import Device, build_module, check_size, device, from_mapping, write
+from isecap.circuits import common
+from isecap.circuits.common import Device, build_module, device, from_mapping, write
 
 LIMITS = ("header", "footer")
 PORTS = ("G", "N", "VBH", "VBP", "VBN", "VBF", "VDD", "VSS")
@@ -58,29 +59,20 @@ DEFAULT = CascodeInverterParams(
 
 
 def coerce(params):
-    """Accept None (the default size), a mapping of parameters or CascodeInverterParams."""
-    if params is None:
-        return DEFAULT
-    if isinstance(params, CascodeInverterParams):
-        return params
-    if hasattr(params, "keys"):
-        return CascodeInverterParams.from_mapping(params)
-    raise ValueError(f"cascode inverter parameters are a mapping or CascodeInverterParams, not {params!r}")
+    return common.coerce("cascode inverter", CascodeInverterParams, DEFAULT, params)
 
 
 def check_kit(kit, params):
-    for name in NAMES:
-        size = getattr(params, name)
-        check_size(kit, f"{name} width", size.width_nm, size.length_nm)
+    common.check_sizes(kit, params, NAMES)
+
+
+def branches(params):
+    """(name, kind, drain, gate, source, size) of each device, from VDD down to VSS."""
+    return [(name, kind, drain, gate, source, getattr(params, name)) for name, kind, drain, gate, source in STACK]
 
 
 def devices(params):
-    """Yield (name, kind, drain, gate, source, body, width_nm, length_nm), one entry per drawn finger."""
-    for name, kind, drain, gate, source in STACK:
-        size = getattr(params, name)
-        body = "VDD" if kind == "p" else "VSS"
-        for index in range(size.fingers):
-            yield f"{name}{index}", kind, drain, gate, source, body, size.width_nm, size.length_nm
+    return common.finger_entries(branches(params))
 
 
 def module(kit_name, params=None):

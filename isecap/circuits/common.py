@@ -73,6 +73,33 @@ def device(name, value):
     return result
 
 
+def coerce(kind, cls, default, params):
+    """Accept None (the default size), a mapping of parameters or an instance of cls."""
+    if params is None:
+        return default
+    if isinstance(params, cls):
+        return params
+    if hasattr(params, "keys"):
+        return from_mapping(kind, cls, params)
+    raise ValueError(f"{kind} parameters are a mapping or {cls.__name__}, not {params!r}")
+
+
+def check_sizes(kit, params, names):
+    for name in names:
+        size = getattr(params, name)
+        if size is not None:
+            check_size(kit, f"{name} width", size.width_nm, size.length_nm)
+
+
+def finger_entries(branches):
+    """Yield (name, kind, drain, gate, source, body, width_nm, length_nm), one entry per drawn finger,
+    from (name, kind, drain, gate, source, size) of each device. Bodies sit on the rails."""
+    for name, kind, drain, gate, source, size in branches:
+        body = "VDD" if kind == "p" else "VSS"
+        for index in range(size.fingers):
+            yield f"{name}{index}", kind, drain, gate, source, body, size.width_nm, size.length_nm
+
+
 def check_size(kit, name, width_nm, length_nm_):
     """Raise ValueError where a finger is smaller than the kit can draw."""
     try:

@@ -2,6 +2,7 @@ import numbers
 from dataclasses import dataclass
 
 from isecap import kits
+from isecap.circuits import common
 from isecap.circuits.common import GRID_NM, build_module, from_mapping, length_nm, to_nm, write
 
 SIDES = ("A", "B", None)
@@ -78,14 +79,7 @@ def ports(params):
 
 
 def coerce(params):
-    """Accept None (the default size), a mapping of parameters or TransmissionGateParams."""
-    if params is None:
-        return DEFAULT
-    if isinstance(params, TransmissionGateParams):
-        return params
-    if hasattr(params, "keys"):
-        return TransmissionGateParams.from_mapping(params)
-    raise ValueError(f"transmission gate parameters are a mapping or TransmissionGateParams, not {params!r}")
+    return common.coerce("transmission gate", TransmissionGateParams, DEFAULT, params)
 
 
 def check_kit(kit, params):

@@ -98,6 +98,30 @@ class Box:
         return (self.x1, self.y1, self.x2, self.y2)
 
 
+class Vias:
+    """Via1 cuts with landing pads: 55 nm on two sides and 85 nm on the other two, per metal."""
+
+    def __init__(self, painter):
+        kit = painter.kit
+        self.painter = painter
+        self.size = kit.rule("via1.size")
+        self.side = VIA1_MET_ENCLOSURE
+        self.end = kit.rule("via1.met1_enclosure")
+        self.wire = self.size + 2 * self.side
+        self.overhang = self.end - self.side
+
+    def pad(self, x, y, axis):
+        cut = Box(x, y, x + self.size, y + self.size)
+        if axis == "h":
+            return cut.grow(self.end, self.side)
+        return cut.grow(self.side, self.end)
+
+    def place(self, x, y, met1_axis, met2_axis):
+        self.painter.rect("via1", x, y, x + self.size, y + self.size)
+        self.painter.rect("met1", *self.pad(x, y, met1_axis).tuple())
+        self.painter.rect("met2", *self.pad(x, y, met2_axis).tuple())
+
+
 @dataclass(frozen=True)
 class Mos:
     kind: str  # "n" or "p"

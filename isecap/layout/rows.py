@@ -2,11 +2,12 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from isecap import kits
 from isecap.layout import mos_sky130 as mos
 from isecap.layout.draw import Painter, via_array
 from isecap.layout.mos_sky130 import Box
 
-ROW_GAP = 400  # between device outlines, which include their implants (nsd.2 and psd.2 take 380)
+ROW_GAP = 400  # between device outlines, which include their implants, so above the implant space
 TAP_GAP = 400  # from a device outline to the implant of a tap strip
 NWELL_PTAP_GAP = 400  # from the n-well edge to the implant of the substrate tap below it
 
@@ -23,26 +24,19 @@ class Row:
     source: str
 
 
-class _Vias:
-    """Via1 and via2 cuts with their landing pads."""
+class _Vias(mos.Vias):
+    """Via1 as in the devices, and via2 with a square landing on both metals."""
 
     def __init__(self, painter):
+        super().__init__(painter)
         kit = painter.kit
-        self.painter = painter
-        self.size = kit.rule("via1.size")
-        self.side = mos.VIA1_MET_ENCLOSURE
-        self.end = kit.rule("via1.met1_enclosure")
         self.via2 = kit.rule("via2.size")
         self.via2_enclosure = max(kit.rule("via2.met2_enclosure"), kit.rule("via2.met3_enclosure"))
         self.via2_pad = self.via2 + 2 * self.via2_enclosure
 
     def via1(self, x, y, met1_axis):
         """A via1 with its lower left corner at (x, y). met2 takes the long pad along x."""
-        cut = Box(x, y, x + self.size, y + self.size)
-        met1 = cut.grow(self.end, self.side) if met1_axis == "h" else cut.grow(self.side, self.end)
-        self.painter.rect("via1", *cut.tuple())
-        self.painter.rect("met1", *met1.tuple())
-        self.painter.rect("met2", *cut.grow(self.end, self.side).tuple())
+        self.place(x, y, met1_axis, "h")
 
     def via2_at(self, centre_x, centre_y):
         half = self.via2 // 2
@@ -192,3 +186,17 @@ def draw(painter, rows, ports, supply="VDD", ground="VSS"):
             middle = (low + high) // 2
             painter.label("met3.label", net, x - x % 5 if x % 5 else x, middle - middle % 5)
     return placed
+
+
+def draw_cell(kit_name, name, circuit, params=None):
+    """Draw a cell whose circuit module gives coerce, check_kit, branches and PORTS."""
+    kit = kits.get(kit_name)
+    params = circuit.coerce(params)
+    circuit.check_kit(kit, params)
+    painter = Painter.new(kit, name)
+    stack = [
+        Row(device, kind, size.width_nm, size.length_nm, size.fingers, drain, gate, source)
+        for device, kind, drain, gate, source, size in circuit.branches(params)
+    ]
+    draw(painter, stack, circuit.PORTS)
+    return painter

@@ -12,30 +12,6 @@ MIDDLE = mos.NWELL_NDIFF_SPACE + mos.NWELL_DIFF_ENCLOSURE  # NMOS to PMOS diffus
 PSDM_MARGIN = 2 * mos.IMPLANT_ENCLOSURE + mos.IMPLANT_SPACE
 
 
-class _Vias:
-    """Via1 cuts with landing pads: 55 nm on two sides and 85 nm on the other two, per metal."""
-
-    def __init__(self, painter):
-        kit = painter.kit
-        self.painter = painter
-        self.size = kit.rule("via1.size")
-        self.side = mos.VIA1_MET_ENCLOSURE
-        self.end = kit.rule("via1.met1_enclosure")
-        self.wire = self.size + 2 * self.side
-        self.overhang = self.end - self.side
-
-    def pad(self, x, y, axis):
-        cut = Box(x, y, x + self.size, y + self.size)
-        if axis == "h":
-            return cut.grow(self.end, self.side)
-        return cut.grow(self.side, self.end)
-
-    def place(self, x, y, met1_axis, met2_axis):
-        self.painter.rect("via1", x, y, x + self.size, y + self.size)
-        self.painter.rect("met1", *self.pad(x, y, met1_axis).tuple())
-        self.painter.rect("met2", *self.pad(x, y, met2_axis).tuple())
-
-
 def _centre(box, grid=5):
     return ((box.x1 + box.x2) // 2 // grid * grid, (box.y1 + box.y2) // 2 // grid * grid)
 
@@ -92,7 +68,7 @@ def draw(kit_name, params=None):
     params = coerce(params)
     check_kit(kit, params)
     painter = Painter.new(kit, "transmission_gate")
-    vias = _Vias(painter)
+    vias = mos.Vias(painter)
     met1_space = kit.rule("met1.space")
     met2_space = kit.rule("met2.space")
 
