@@ -40,21 +40,23 @@ def logical_lines(text):
 
 
 def subcircuit(text, name):
-    """The port list and body lines of one subcircuit."""
-    body = None
+    """The port list and body lines of one subcircuit, which must be defined exactly once."""
+    found, ports, body = None, None, None
     for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            if body is not None:
+            if found is not None or body is not None:
                 raise BenchError(f"subcircuit {name} is defined twice")
             ports = [word.upper() for word in words[2:]]
             body = []
-        elif keyword == ".ends" and body is not None and ports is not None:
-            return ports, body
+        elif keyword == ".ends" and body is not None:
+            found, body = (ports, body), None
         elif body is not None:
             body.append(line)
-    raise BenchError(f"no complete subcircuit {name} in the netlist")
+    if found is None:
+        raise BenchError(f"no complete subcircuit {name} in the netlist")
+    return found
 
 
 def roles(text):

@@ -211,6 +211,7 @@ def test_roles_of_an_extracted_core():
         ("C0 N VSS 1f", "M0 N G VSS VSS nmos"),  # a line of an unknown kind
         (".ends\n", ""),  # unterminated
         ("G N VBH VBP VBN VBF VDD VSS", "G N VBH VBP VBN VBF VDD"),  # ports
+        (".ends\n", ".ends\n" + EXTRACTED),  # defined twice
     ],
 )
 def test_bad_netlists_fail(change):
