@@ -247,6 +247,18 @@ def point(folder, index):
     return [float(word) for word in lines[index].split()[1:]]
 
 
+def core_on_mirror(folder):
+    """The schematic core on its mirror at tt, fed as the bench feeds them, without load or servo."""
+    return (
+        f".include {folder / 'header.spice'}\n"
+        f".include {folder / 'cells.spice'}\n"
+        "vsupply vdd 0 dc 1.8\n"
+        "ibias vdd ibias dc 5u\n"
+        "xmirror ibias vbh vbp vbn vbf vdd 0 bias_mirror\n"
+        "xdut g n vbh vbp vbn vbf vdd 0 cascode_inverter\n"
+    )
+
+
 def run_deck(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -264,13 +276,7 @@ def test_gain_against_a_dc_sweep_of_the_input(schematic_run):
     step = 0.5e-6
     reach = 100e-6
     deck = f"""dc sweep of the input
-.include {folder / 'header.spice'}
-.include {folder / 'cells.spice'}
-vsupply vdd 0 dc 1.8
-ibias vdd ibias dc 5u
-xmirror ibias vbh vbp vbn vbf vdd 0 bias_mirror
-xdut g n vbh vbp vbn vbf vdd 0 cascode_inverter
-vinput g 0 dc {gate}
+{core_on_mirror(folder)}vinput g 0 dc {gate}
 .options reltol=1e-7 vntol=1e-9 gmin=1e-15
 .control
 set numdgt=12
@@ -299,13 +305,7 @@ def test_gm_against_the_working_input_device(schematic_run):
     )
     total = " + ".join(f"gm{index}" for index in range(fingers))
     deck = f"""operating point of the input nmos
-.include {folder / 'header.spice'}
-.include {folder / 'cells.spice'}
-vsupply vdd 0 dc 1.8
-ibias vdd ibias dc 5u
-xmirror ibias vbh vbp vbn vbf vdd 0 bias_mirror
-xdut g n vbh vbp vbn vbf vdd 0 cascode_inverter
-vtarget target 0 dc {0.9 + level}
+{core_on_mirror(folder)}vtarget target 0 dc {0.9 + level}
 bservo g 0 v={{0.9 + 0.4*tanh(1e4*(v(n) - v(target))/0.4)}}
 .nodeset v(g)=0.9 v(n)=0.9
 .options reltol=1e-6

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from isecap import kits
 from isecap.circuits.cascode_inverter import LIMITS
 from isecap.circuits import common
-from isecap.circuits.common import Device, build_module, device, from_mapping, write
+from isecap.circuits.common import Device, build_module, from_mapping, write
 
 PORTS = ("IBIAS", "VBH", "VBP", "VBN", "VBF", "VDD", "VSS")
 SIZES = ("reference", "pdiode", "ndiode", "follower", "tie", "fdiode")
@@ -22,13 +22,7 @@ class BiasMirrorParams:
     def __post_init__(self):
         if self.limit not in LIMITS:
             raise ValueError(f"limit must be 'header' or 'footer', not {self.limit!r}")
-        for name in SIZES:
-            value = getattr(self, name)
-            if value is None:
-                if name == "fdiode" and self.limit == "header":
-                    continue
-                raise ValueError(f"the {name} device is missing")
-            object.__setattr__(self, name, device(name, value))
+        common.set_devices(self, SIZES, optional=("fdiode",) if self.limit == "header" else ())
 
     @classmethod
     def from_mapping(cls, values):

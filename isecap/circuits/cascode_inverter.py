@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from isecap import kits
 from isecap.circuits import common
-from isecap.circuits.common import Device, build_module, device, from_mapping, write
+from isecap.circuits.common import Device, build_module, from_mapping, write
 
 LIMITS = ("header", "footer")
 PORTS = ("G", "N", "VBH", "VBP", "VBN", "VBF", "VDD", "VSS")
@@ -33,11 +33,7 @@ class CascodeInverterParams:
     def __post_init__(self):
         if self.limit not in LIMITS:
             raise ValueError(f"limit must be 'header' or 'footer', not {self.limit!r}")
-        for name in NAMES:
-            value = getattr(self, name)
-            if value is None:
-                raise ValueError(f"the {name} device is missing")
-            object.__setattr__(self, name, device(name, value))
+        common.set_devices(self, NAMES)
 
     @classmethod
     def from_mapping(cls, values):

@@ -61,6 +61,17 @@ class Device:
         return to_nm(self.length)
 
 
+def set_devices(params, names, optional=()):
+    """Check each device field of a frozen parameter set and store it as a Device."""
+    for name in names:
+        value = getattr(params, name)
+        if value is None:
+            if name in optional:
+                continue
+            raise ValueError(f"the {name} device is missing")
+        object.__setattr__(params, name, device(name, value))
+
+
 def device(name, value):
     """Accept a Device or a mapping of its fields."""
     if isinstance(value, Device):
