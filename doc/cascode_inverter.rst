@@ -85,7 +85,7 @@ With ``limit = "footer"`` a second PMOS copy feeds an NMOS diode (``fdiode``) on
 Layout
 ------
 
-Both cells are drawn by ``isecap.layout.rows``, which places one multi-finger row per device, the PMOS rows under one n-well tied to VDD at its top and bottom, and the NMOS rows between two substrate tap strips on VSS. Each row takes its source and drain on two met2 straps over its diffusion and its gate on a third strap beside the gate contacts. Every net runs on its own met3 trunk on the left of the rows, and the ports are labelled on the trunks. The row widths differ a lot, so the core is 40.9 x 54.2 um (2216 um2) for about 730 um2 of device area, and the mirror 14.0 x 44.3 um (619 um2). Neither cell has a guard ring yet. The ring generator follows in its own piece of work.
+Both cells are drawn by ``isecap.layout.rows``, which places one multi-finger row per device, the PMOS rows inside an n+ guard ring on VDD filled with n-well, and the NMOS rows inside a p+ guard ring on VSS (``doc/guard_ring.rst``). Each row takes its source and drain on two met2 straps over its diffusion and its gate on a third strap beside the gate contacts. Every net runs on its own met3 trunk on the left of the rows, and the ports are labelled on the trunks. The row widths differ a lot, so the core was 2216 um2 for about 730 um2 of device area, and the mirror 619 um2 (commit 7226aea). The rings bring them to 2283 um2 and 671 um2 (signoff run on commit RINGS), and the inverter bench gives the same figures as on commit 7226aea to the digits printed below.
 
 Sign-off figures
 ----------------
@@ -229,7 +229,6 @@ Checks of the bench
 Not done
 --------
 
-- No guard ring around either cell.
 - The footer-limited variant is not sized, simulated or signed off.
 - The loop checks ran on the schematic with ideal switches, not on the extracted cells.
 - The crossings outside CI other than the temperatures above (sf, fs, the lowest supply at ff, -40 C) were not run.

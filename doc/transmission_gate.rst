@@ -37,18 +37,18 @@ The gate is an nfet_01v8 on CK and a pfet_01v8 on CKB in parallel between A and 
    * - NBODY
      - isolated p-well of the NMOS (``body="wells"``)
    * - PBODY
-     - n-well of the PMOS, which is also the ring over the deep n-well (``body="wells"``)
+     - n-well of the PMOS, which is also the n-well ring over the deep n-well (``body="wells"``)
    * - VDD
      - PMOS body (``body="rails"``)
    * - VSS
-     - substrate ring, and the NMOS body with ``body="rails"``
+     - substrate ring (``body="wells"``), or the NMOS body and its ring (``body="rails"``)
 
 Body connection
 ---------------
 
 With the bodies on the rails the gate has a dead band above mid-rail at ss. At 1.62 V and 0 C the NMOS threshold with its source near VCOM is 0.885 V and the PMOS threshold 1.02 V, so their sum exceeds VDD and neither device conducts well there. The first gate (8.5 um and 3.5 um, one finger) peaked at 44.8 kohm at VCOM + 90 mV, where the old three-level bench read 6.6 kohm at VCOM. Wider devices alone do not close the band. The new gate with its bodies on the rails still peaks at 30.7 kohm.
 
-With ``body="wells"`` the NMOS is drawn in an isolated p-well. The deep n-well lies under both devices, the n-well ring reaches 0.4 um beyond its edge and 1.03 um inside it, and the PMOS sits in the upper part of that n-well. A p+ tap below the NMOS gate row contacts the p-well (NBODY) and the n+ tap above the PMOS contacts the n-well (PBODY). The substrate ring (VSS) surrounds both. PBODY must never be below NBODY, because the p-well to deep n-well junction would then conduct.
+With ``body="wells"`` the NMOS is drawn in an isolated p-well. The deep n-well lies under both devices, the n-well ring reaches 0.4 um beyond its edge and 1.03 um inside it, and the PMOS sits in the upper part of that n-well. A p+ guard ring around the NMOS pair contacts the p-well (NBODY), and an n+ guard ring around the PMOS pair contacts the n-well (PBODY). A p+ ring on the substrate (VSS) surrounds the cell. The rings and their open sides are described in ``doc/guard_ring.rst``. PBODY must never be below NBODY, because the p-well to deep n-well junction would then conduct.
 
 We tie NBODY to VCOM - span and PBODY to VCOM + span in every switch of the integrator. The body effect of the NMOS then falls enough to close the band, while no junction of either device is forward-biased at any level of the span. A body at VCOM, or on the driven side, conducts more, but it forward-biases the junctions of a held node whenever that node sits away from the body. At ff and 85 C, 0.1 V of forward bias on one junction of a 4 um finger already passes 19 pA, and 0.3 V passes 3.2 nA, against the 10 pA that a held node may lose. The comparison of the four ties is in ``studies/switch_body``.
 
@@ -105,7 +105,7 @@ The switch bench forces 1 uA from A to B at every 10 mV level of VCOM +-0.3 V, w
      - 0.24 kohm
      - 8.44 pA (-300 mV)
 
-The stretch row switch_ron (at most 10 kohm) and the row switch_hold_leak (at most 10 pA) both pass. The cell measures 107.4 um2 against 58.1 um2 for the first gate (signoff drc on commit a3c9bc7), and drc, lvs and pex are clean with 8 devices matched, the four dummies among them.
+The stretch row switch_ron (at most 10 kohm) and the row switch_hold_leak (at most 10 pA) both pass. The cell measures 107.4 um2 against 58.1 um2 for the first gate (signoff drc on commit a3c9bc7), and drc, lvs and pex are clean with 8 devices matched, the four dummies among them. The guard rings bring it to 150.5 um2 (signoff run on commit RINGS), where both rows still pass with the same figures to four digits (7.228 kohm at ss, 8.444 pA at ff).
 
 Magic gives a device whose source and drain are one net, such as a dummy, the whole diffusion of that net on one terminal, while the switch devices keep their own share of B. The extracted netlist therefore counts the junction of B 1.7 times in area and about 4 times in sidewall. With the drawn areas the largest leakage at ff is 3.4 pA instead of 8.4 pA, and the junction capacitance of B is overstated by the same count in every transient run of the extracted cell. The p-well to deep n-well junction is extracted only as a capacitance, so no simulation of the extracted cell shows it turning on.
 

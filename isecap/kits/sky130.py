@@ -115,6 +115,7 @@ KIT = Kit(
         "mos.nwell_ndiff_space": 340,  # difftap.9
         "mos.nwell_ptap_space": 130,  # difftap.11
         "mos.nwell_width": 840,  # nwell.1
+        "mos.nwell_space": 1270,  # nwell.2a
         "mos.diff_space": 270,  # difftap.3
         # isolated p-well
         "dnwell.nwell_outside": 400,  # nwell.5a, the n-well ring beyond the deep n-well edge

@@ -1,15 +1,13 @@
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from isecap import kits
+from isecap.layout import guard_ring
 from isecap.layout import mos_sky130 as mos
-from isecap.layout.draw import Painter, via_array
+from isecap.layout.draw import Painter
 from isecap.layout.mos_sky130 import Box
 
 ROW_GAP = 400  # between device outlines, which include their implants, so above the implant space
-TAP_GAP = 400  # from a device outline to the implant of a tap strip
-NWELL_PTAP_GAP = 400  # from the n-well edge to the implant of the substrate tap below it
+NWELL_PTAP_GAP = 400  # from the n-well edge to the implant of the p+ ring below it
 
 
 @dataclass(frozen=True)
@@ -53,22 +51,10 @@ def _outline(kit, row):
     return mos.draw(scratch, row.kind, row.width, row.length, row.fingers, 0, 0, "bottom").outline
 
 
-def _tap_strip(painter, box, implant):
-    painter.rect("tap", *box.tuple())
-    painter.rect(implant, *box.grow(mos.IMPLANT_ENCLOSURE).tuple())
-    painter.rect("li", *box.tuple())
-    across = (mos.TAP_WIDTH - mos.LICON) // 2
-    licons = Box(box.x1 + mos.LICON_TAP_END, box.y1 + across, box.x2 - mos.LICON_TAP_END, box.y2 - across)
-    mcons = Box(box.x1 + mos.MCON_MET1_END, box.y1 + across, box.x2 - mos.MCON_MET1_END, box.y2 - across)
-    via_array(painter, "licon", *licons.tuple(), mos.LICON, mos.LICON_SPACE)
-    via_array(painter, "mcon", *mcons.tuple(), mos.MCON, mos.MCON_SPACE)
-
-
 def draw(painter, rows, ports, supply="VDD", ground="VSS"):
     """Draw PMOS rows over NMOS rows, each net on a met2 strap per row and a met3 trunk on the left.
 
-    The PMOS rows share one n-well tied to supply, and the NMOS rows sit on substrate tied to
-    ground. Every port is labelled on its trunk.
+    Every port is labelled on its trunk.
     """
     kit = painter.kit
     vias = _Vias(painter)
@@ -110,45 +96,38 @@ def draw(painter, rows, ports, supply="VDD", ground="VSS"):
         reach[net].append(y_centre)
 
     # FLOORPLAN, top down
-    pmos_rows = [row for row in rows if row.kind == "p"]
-    nmos_rows = [row for row in rows if row.kind == "n"]
-    right = x0 + max(mos.diff_length(row.length, row.fingers) for row in rows)
-    y = 0
-    taps = []
-
-    def tap(net, implant, top):
-        box = Box(x0, top - mos.TAP_WIDTH, right, top)
-        _tap_strip(painter, box, implant)
-        taps.append((net, box))
-        return box
-
-    well_top = None
-    if pmos_rows:
-        well_top = y
-        strip = tap(supply, "nsdm", y - mos.NWELL_DIFF_ENCLOSURE)
-        y = strip.y1 - mos.IMPLANT_ENCLOSURE - TAP_GAP
+    # The PMOS rows sit in an n+ ring on the supply, filled with n-well, and the NMOS rows
+    # in a p+ ring on the ground.
+    margin = guard_ring.MARGIN
+    groups = [
+        ([row for row in rows if row.kind == "p"], "n", supply, guard_ring.WELL_MARGIN),
+        ([row for row in rows if row.kind == "n"], "p", ground, mos.IMPLANT_ENCLOSURE),
+    ]
     placed = []
-    for group in (pmos_rows, nmos_rows):
-        if group is nmos_rows and nmos_rows:
-            if pmos_rows:
-                strip = tap(supply, "nsdm", y - mos.IMPLANT_ENCLOSURE + 0)
-                well_bottom = strip.y1 - mos.NWELL_DIFF_ENCLOSURE
-                painter.rect("nwell", x0 - mos.NWELL_DIFF_ENCLOSURE, well_bottom, right + mos.NWELL_DIFF_ENCLOSURE, well_top)
-                y = well_bottom - NWELL_PTAP_GAP
-            strip = tap(ground, "psdm", y - mos.IMPLANT_ENCLOSURE)
-            y = strip.y1 - mos.IMPLANT_ENCLOSURE - TAP_GAP
+    rings = []
+    top = 0
+    for group, kind, net, reach_out in groups:
+        if not group:
+            continue
+        opening_top = top - reach_out - guard_ring.WIDTH
+        y = opening_top - margin
+        outlines = []
         for row in group:
             outline = _outline(kit, row)
-            bottom = y - outline.y2 - 0  # diffusion origin so that the outline top sits at y
+            bottom = y - outline.y2  # diffusion origin, so that the outline top sits at y
             device = mos.draw(painter, row.kind, row.width, row.length, row.fingers, x0, bottom, "bottom")
             placed.append((row, device))
+            outlines.append(device.outline)
             y = bottom + outline.y1 - ROW_GAP
-    if nmos_rows:
-        tap(ground, "psdm", y + ROW_GAP - TAP_GAP - mos.IMPLANT_ENCLOSURE)
-    elif pmos_rows:
-        strip = tap(supply, "nsdm", y + ROW_GAP - TAP_GAP - mos.IMPLANT_ENCLOSURE)
-        painter.rect("nwell", x0 - mos.NWELL_DIFF_ENCLOSURE, strip.y1 - mos.NWELL_DIFF_ENCLOSURE,
-                     right + mos.NWELL_DIFF_ENCLOSURE, well_top)
+        extent = outlines[0]
+        for outline in outlines[1:]:
+            extent = extent.union(outline)
+        opening = Box(extent.x1 - margin, extent.y1 - margin, extent.x2 + margin, opening_top)
+        ring = guard_ring.place(painter, kind, opening)
+        if ring.well:
+            painter.rect("nwell", *ring.well.tuple())
+        rings.append((net, ring))
+        top = ring.extent.y1 - NWELL_PTAP_GAP
 
     # STRAPS
     for row, device in placed:
@@ -164,15 +143,17 @@ def draw(painter, rows, ports, supply="VDD", ground="VSS"):
         vias.via1(gate.x1 + vias.end, gate_via_y, "h")
         run_to_trunk(row.gate, gate_via_y + vias.size // 2, gate.x1 + vias.end + vias.size + vias.end)
 
-    for net, box in taps:
-        centre_y = (box.y1 + box.y2) // 2
-        centre_y -= centre_y % 5
-        left = trunk_x[net] - vias.via2_pad // 2
-        painter.rect("met1", left, box.y1, box.x2, box.y2)
-        via_x = trunk_x[net] - vias.size // 2
-        via_x -= via_x % 5
-        vias.via1(via_x, centre_y - vias.size // 2, "h")
-        run_to_trunk(net, centre_y, via_x + vias.size + vias.end)
+    # Each ring reaches its trunk from the middle of its top and bottom sides.
+    for net, ring in rings:
+        for side in ring.sides[:2]:
+            centre_y = (side.y1 + side.y2) // 2
+            centre_y -= centre_y % 5
+            via_x = trunk_x[net] - vias.size // 2
+            via_x -= via_x % 5
+            left = min(trunk_x[net] - vias.via2_pad // 2, side.x1)
+            painter.rect("met1", left, side.y1, max(side.x1 + guard_ring.WIDTH, via_x + vias.size), side.y2)
+            vias.via1(via_x, centre_y - vias.size // 2, "h")
+            run_to_trunk(net, centre_y, via_x + vias.size + vias.end)
 
     # A trunk with one strap still keeps the met3 minimum area (met3.6).
     shortest = -(-kit.rule("met3.area") // trunk_width)

@@ -2,65 +2,31 @@ import klayout.db as kdb
 
 from isecap import kits
 from isecap.circuits.transmission_gate import body_nets, check_kit, coerce
+from isecap.layout import guard_ring
 from isecap.layout import mos_sky130 as mos
-from isecap.layout.draw import Painter, via_array
+from isecap.layout.draw import Painter
 from isecap.layout.mos_sky130 import Box
 
-RING = mos.TAP_WIDTH
-MIDDLE = mos.NWELL_NDIFF_SPACE + mos.NWELL_DIFF_ENCLOSURE  # NMOS to PMOS diffusion
-# Ring to PMOS diffusion, for the two psdm layers to keep psdm.1 apart
-PSDM_MARGIN = 2 * mos.IMPLANT_ENCLOSURE + mos.IMPLANT_SPACE
+MARGIN = guard_ring.MARGIN
 
 
 def _centre(box, grid=5):
     return ((box.x1 + box.x2) // 2 // grid * grid, (box.y1 + box.y2) // 2 // grid * grid)
 
 
-def _tap_strip(painter, box, layer_implant):
-    """A contacted tap strip from diffusion to met1. Contacts keep licon.7 from the strip's ends."""
-    painter.rect("tap", *box.tuple())
-    painter.rect(layer_implant, *box.grow(mos.IMPLANT_ENCLOSURE).tuple())
-    painter.rect("li", *box.tuple())
-    painter.rect("met1", *box.tuple())
-    _tap_cuts(painter, box, mos.LICON_TAP_END, mos.MCON_MET1_END)
+def _union(boxes):
+    boxes = list(boxes)
+    result = boxes[0]
+    for box in boxes[1:]:
+        result = result.union(box)
+    return result
 
 
-def _tap_cuts(painter, box, licon_end, mcon_end):
-    horizontal = box.width >= box.height
-    across = (mos.TAP_WIDTH - mos.LICON) // 2
-    if horizontal:
-        licons = Box(box.x1 + licon_end, box.y1 + across, box.x2 - licon_end, box.y2 - across)
-        mcons = Box(box.x1 + mcon_end, box.y1 + across, box.x2 - mcon_end, box.y2 - across)
-    else:
-        licons = Box(box.x1 + across, box.y1 + licon_end, box.x2 - across, box.y2 - licon_end)
-        mcons = Box(box.x1 + across, box.y1 + mcon_end, box.x2 - across, box.y2 - mcon_end)
-    via_array(painter, "licon", *licons.tuple(), mos.LICON, mos.LICON_SPACE)
-    via_array(painter, "mcon", *mcons.tuple(), mos.MCON, mos.MCON_SPACE)
-
-
-def _ring(painter, outer):
-    """Closed p+ substrate ring. The side strips take contacts only between the corner rows."""
-    width = RING
-    strips = [
-        Box(outer.x1, outer.y1, outer.x2, outer.y1 + width),
-        Box(outer.x1, outer.y2 - width, outer.x2, outer.y2),
-        Box(outer.x1, outer.y1, outer.x1 + width, outer.y2),
-        Box(outer.x2 - width, outer.y1, outer.x2, outer.y2),
-    ]
-    for strip in strips:
-        painter.rect("tap", *strip.tuple())
-        painter.rect("psdm", *strip.grow(mos.IMPLANT_ENCLOSURE).tuple())
-        painter.rect("li", *strip.tuple())
-        painter.rect("met1", *strip.tuple())
-
-    for strip in strips[:2]:
-        _tap_cuts(painter, strip, mos.LICON_TAP_END, mos.MCON_MET1_END)
-
-    # Side contacts start a full cut space past the corner rows.
-    for strip in strips[2:]:
-        inner = Box(strip.x1, strip.y1 + width, strip.x2, strip.y2 - width)
-        _tap_cuts(painter, inner, mos.MCON_SPACE, mos.MCON_SPACE)
-    return strips[0]
+def _outline_offset(kit, kind, width, length, fingers, gate_side):
+    """Outline of a device against its diffusion, from a scratch drawing."""
+    scratch = Painter.new(kit, "scratch")
+    device = mos.draw(scratch, kind, width, length, fingers, 0, 0, gate_side)
+    return device.outline
 
 
 def draw(kit_name, params=None):
@@ -69,7 +35,6 @@ def draw(kit_name, params=None):
     check_kit(kit, params)
     painter = Painter.new(kit, "transmission_gate")
     vias = mos.Vias(painter)
-    met1_space = kit.rule("met1.space")
     met2_space = kit.rule("met2.space")
 
     wn, wp, length, fingers = params.wn_nm, params.wp_nm, params.l_nm, params.fingers
@@ -77,35 +42,39 @@ def draw(kit_name, params=None):
     wells = params.body == "wells"
     nbody, pbody = body_nets(params)
     span = mos.diff_length(length, fingers)
+    dummy_left = span + mos.DIFF_SPACE
 
-    # FLOORPLAN
-    # With isolated wells the NMOS sits in a hole of the n-well ring over the deep n-well,
-    # and its own p+ tap runs below its gate row in place of the substrate ring.
-    column_overhang = mos.column_x(length, 0) - (vias.wire - mos.LICON) // 2
-    left = RING + PSDM_MARGIN
-    if wells:
-        hole_edge = RING + mos.NWELL_PTAP_SPACE + mos.DNWELL_NWELL_OUTSIDE + mos.DNWELL_NWELL_INSIDE
-        left = max(left, hole_edge + mos.NWELL_NDIFF_SPACE)
+    # NMOS AND ITS RING
+    # The switch and its dummy sit in a p+ ring on the NMOS body, open on top where the
+    # source and drain columns climb to the PMOS.
+    nmos = mos.draw(painter, "n", wn, length, fingers, 0, 0, "bottom")
+    n_devices = [nmos]
     if node:
-        side_route = RING + met1_space + vias.overhang
-        left = max(left, side_route + vias.wire + met2_space + vias.overhang - column_overhang)
-    n_bottom = RING + mos.TAP_NEAR
-    if wells:
-        body_tap_bottom = hole_edge + mos.NWELL_PTAP_SPACE
-        n_bottom = body_tap_bottom + mos.TAP_WIDTH + mos.TAP_NEAR
-    n_top = n_bottom + wn
-    p_bottom = n_top + MIDDLE
-    p_top = p_bottom + wp
-    dummy_left = left + span + mos.DIFF_SPACE
+        nmos_dummy = mos.draw(painter, "n", wn // 2, length, fingers, dummy_left, wn - wn // 2, "bottom")
+        n_devices.append(nmos_dummy)
+    n_extent = _union(device.outline for device in n_devices)
+    n_ring = guard_ring.place(painter, "p", n_extent.grow(MARGIN), open_sides=("top",))
+    painter.label("met1.label", nbody, *_centre(n_ring.sides[0]))
 
-    # DEVICES
-    nmos = mos.draw(painter, "n", wn, length, fingers, left, n_bottom, "bottom")
-    pmos = mos.draw(painter, "p", wp, length, fingers, left, p_bottom, "top")
+    # PMOS AND ITS RING
+    # The n+ ring sits one ring gap above the p+ ring, open below for the same columns.
+    p_opening_bottom = n_ring.tap.y2 + guard_ring.gap("p", "n") + guard_ring.WIDTH
+    outline = _outline_offset(kit, "p", wp, length, fingers, "top")
+    p_bottom = p_opening_bottom + MARGIN - outline.y1
+    pmos = mos.draw(painter, "p", wp, length, fingers, 0, p_bottom, "top")
+    p_devices = [pmos]
+    if node:
+        pmos_dummy = mos.draw(painter, "p", wp // 2, length, fingers, dummy_left, p_bottom, "top")
+        p_devices.append(pmos_dummy)
+    p_extent = _union(device.outline for device in p_devices)
+    p_opening = Box(p_extent.x1 - MARGIN, p_opening_bottom, p_extent.x2 + MARGIN, p_extent.y2 + MARGIN)
+    p_ring = guard_ring.place(painter, "n", p_opening, open_sides=("bottom",))
+    painter.rect("nwell", *p_ring.well.tuple())
+    painter.label("met1.label", pbody, *_centre(p_ring.sides[1]))
+
     switch_columns = list(zip(nmos.columns, pmos.columns))
     dummy_columns = []
     if node:
-        nmos_dummy = mos.draw(painter, "n", wn // 2, length, fingers, dummy_left, n_top - wn // 2, "bottom")
-        pmos_dummy = mos.draw(painter, "p", wp // 2, length, fingers, dummy_left, p_bottom, "top")
         dummy_columns = list(zip(nmos_dummy.columns, pmos_dummy.columns))
 
         # Switch and dummy implants are closer than nsd.2 allows, so they are merged.
@@ -116,7 +85,9 @@ def draw(kit_name, params=None):
     for lower, upper in switch_columns + dummy_columns:
         painter.rect("met1", lower.x1, lower.y1, upper.x2, upper.y2)
 
-    middle = n_top + MIDDLE // 2
+    n_top = nmos.diff.y2
+    middle = (n_top + pmos.diff.y1) // 2
+    middle -= middle % 5
     levels = {"A": middle - met2_space // 2 - vias.wire, "B": middle + met2_space // 2}
     members = {"A": [lower for lower, _ in switch_columns[0::2]], "B": [lower for lower, _ in switch_columns[1::2]]}
     if node:
@@ -134,14 +105,15 @@ def draw(kit_name, params=None):
     # CLOCK ROUTING
     # CK joins the NMOS switch to the PMOS dummy and CKB the PMOS switch to the NMOS dummy,
     # so the two cross once: CK climbs on the left and over the top, CKB on the right.
-    n_tap_bottom = p_top + mos.TAP_NEAR
-    right_route = None
+    # Both stay inside the rings.
     if node:
+        side_route = min(strap.x1 for strap in straps.values()) - met2_space - vias.wire
+        side_route -= side_route % 5
         bar = nmos.gate
         painter.rect("met1", side_route - vias.overhang, bar.y1, bar.x1, bar.y2)
         vias.place(side_route + vias.side, bar.y1 + vias.side, "h", "v")
 
-        over_top = p_top + mos.GATE_MET1_FAR + met2_space
+        over_top = pmos.diff.y2 + mos.GATE_MET1_FAR + met2_space
         stub_x = _centre(pmos_dummy.gate)[0] - vias.wire // 2
         stub_x -= stub_x % 5
         stub_via_y = over_top + vias.side
@@ -150,7 +122,6 @@ def draw(kit_name, params=None):
         top_wire = Box(side_route, over_top, stub_x + vias.wire + vias.overhang, over_top + vias.wire)
         painter.rect("met2", *top_wire.tuple())
         painter.rect("met2", side_route, bar.y1 - vias.overhang, side_route + vias.wire, top_wire.y2)
-        n_tap_bottom = stub_via_y + vias.size + vias.end + met1_space
 
         right_route = straps[node].x2 + met2_space
         bar = pmos.gate
@@ -162,42 +133,28 @@ def draw(kit_name, params=None):
         vias.place(right_route + vias.side, target.y1 + vias.side, "h", "v")
         painter.rect("met2", right_route, target.y1 - vias.overhang, right_route + vias.wire, bar.y2)
 
+        routes = Box(side_route - vias.overhang, bar.y1, right_route + vias.wire + vias.overhang, top_wire.y2)
+        inside = Box(n_ring.opening.x1, n_ring.opening.y1, n_ring.opening.x2, p_ring.opening.y2)
+        if routes.union(inside) != inside:
+            raise ValueError("the clock routes of the transmission gate leave its rings")
+
     painter.label("met1.label", "CK", *_centre(nmos.gate))
     painter.label("met1.label", "CKB", *_centre(pmos.gate))
 
-    # N-WELL AND ITS TAP
-    p_right = (pmos_dummy if node else pmos).diff.x2
-    n_tap = Box(left, n_tap_bottom, p_right, n_tap_bottom + mos.TAP_WIDTH)
-    _tap_strip(painter, n_tap, "nsdm")
-    well = Box(left, p_bottom, p_right, n_tap.y2).grow(mos.NWELL_DIFF_ENCLOSURE)
-    painter.rect("nwell", *well.tuple())
-    painter.label("met1.label", pbody, *_centre(n_tap))
-
     # ISOLATED P-WELL
+    # The n-well around the hole over the deep n-well joins the PMOS well.
+    outer = [n_ring.tap.grow(guard_ring.gap("p", "p")), p_ring.tap.grow(guard_ring.gap("n", "p"))]
     if wells:
-        n_right = (nmos_dummy if node else nmos).diff.x2
-        hole = Box(hole_edge, hole_edge, n_right + mos.NWELL_NDIFF_SPACE, n_top + mos.NWELL_NDIFF_SPACE)
-        outside = mos.DNWELL_NWELL_OUTSIDE + mos.DNWELL_NWELL_INSIDE
-        ring = Box(hole.x1 - outside, hole.y1 - outside, max(hole.x2 + outside, well.x2), well.y2)
+        hole = n_ring.tap.grow(mos.NWELL_PTAP_SPACE)
+        reach = mos.DNWELL_NWELL_OUTSIDE + mos.DNWELL_NWELL_INSIDE
+        ring = hole.grow(reach).union(p_ring.well)
         painter.polygons("nwell", kdb.Region(kdb.Box(*ring.tuple())) - kdb.Region(kdb.Box(*hole.tuple())))
         painter.rect("dnwell", *ring.grow(-mos.DNWELL_NWELL_OUTSIDE).tuple())
-        body_tap = Box(
-            hole.x1 + mos.NWELL_PTAP_SPACE,
-            body_tap_bottom,
-            hole.x2 - mos.NWELL_PTAP_SPACE,
-            body_tap_bottom + mos.TAP_WIDTH,
-        )
-        _tap_strip(painter, body_tap, "psdm")
-        painter.label("met1.label", nbody, *_centre(body_tap))
-        well = ring
+        outer.append(ring.grow(mos.NWELL_PTAP_SPACE))
 
     # SUBSTRATE RING
-    right = p_right + PSDM_MARGIN
-    if right_route is not None:
-        right = max(right, right_route + vias.wire + vias.overhang + met1_space)
+    # With the bodies on the rails the p+ ring of the NMOS ties the substrate.
     if wells:
-        right = max(right, well.x2 + mos.NWELL_PTAP_SPACE)
-    top = well.y2 + mos.NWELL_PTAP_SPACE + RING
-    bottom_strip = _ring(painter, Box(0, 0, right + RING, top))
-    painter.label("met1.label", "VSS", *_centre(bottom_strip))
+        substrate = guard_ring.place(painter, "p", _union(outer))
+        painter.label("met1.label", "VSS", *_centre(substrate.sides[0]))
     return painter

@@ -1,0 +1,87 @@
+guard_ring
+==========
+
+A guard ring is a closed tap around a rectangular opening, contacted to li all round. A p+ ring sits on the substrate or an isolated p-well and ties it. An n+ ring sits in an n-well annulus of at least nwell.1 width and ties that well. The ring has no device, so its schematic holds only the tie nets.
+
+``isecap.layout.guard_ring.place`` draws one ring around a given opening as a cell of its own, named ``guard_ring_<kind>_<width>_<height>`` in nm, and places it in the caller's top cell. Every ring around the devices of transmission_gate, cascode_inverter and bias_mirror is placed this way, and none of these cells draws a tap of its own. The caller labels the ring's net in its top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter of ``place``
+     - Meaning
+   * - ``kind``
+     - ``"p"`` (p+ tap) or ``"n"`` (n+ tap in n-well)
+   * - ``opening``
+     - the box inside the tap, in nm
+   * - ``open_sides``
+     - sides drawn without met1, so that met1 wires can cross them; their licons stay
+
+The tap, li and met1 are 0.29 um wide. The top and bottom sides carry contacts from end to end, and the left and right sides a full cut space past them. The n-well of an n+ ring reaches 0.275 um beyond the tap on both sides, which keeps the 0.18 um enclosure and brings the annulus to 0.84 um.
+
+The opening must be at least 0.63 um each way in a p+ ring, so that its implant hole keeps the implant spacing, and 1.82 um in an n+ ring, so that the hole in its n-well keeps the n-well spacing. A smaller box is refused with a message that gives the limit.
+
+Cell
+----
+
+The cell ``guard_ring`` built for sign-off holds two concentric rings around a 10 x 10 um box, a p+ ring on VSS inside and an n+ ring on VDD outside it, 0.405 um apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``width``, ``height``
+     - 10, 10 um
+     - opening inside the innermost tap
+   * - ``rings``
+     - ``(("p", "VSS"), ("n", "VDD"))``
+     - kind and net of each ring, from the inside out
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Function
+   * - VSS
+     - p+ ring, substrate
+   * - VDD
+     - n+ ring and its n-well
+
+Rings in the device cells
+-------------------------
+
+- transmission_gate: a p+ ring on NBODY around the NMOS switch and dummy, inside the isolated p-well, and an n+ ring on PBODY around the PMOS pair. Both are open where the source and drain columns cross from the NMOS to the PMOS (top of the p+ ring, bottom of the n+ ring). A p+ ring on VSS surrounds the whole cell. With ``body="rails"`` the inner rings are on VSS and VDD and the outer ring is left out.
+- cascode_inverter and bias_mirror: an n+ ring on VDD around the PMOS rows, filled with n-well, and a p+ ring on VSS around the NMOS rows. Each ring reaches its met3 trunk from the middle of its top and bottom sides.
+
+Every device outline keeps 0.525 um to the tap of its ring. The rings cost area:
+
+.. list-table:: Cell areas from signoff drc, before the rings (commit c37bb0d) and with them (this change)
+   :header-rows: 1
+
+   * - Cell
+     - before
+     - with rings
+   * - transmission_gate
+     - 107.4 um2
+     - 150.5 um2
+   * - cascode_inverter
+     - 2216 um2
+     - 2283 um2
+   * - bias_mirror
+     - 619 um2
+     - 671 um2
+
+Sign-off
+--------
+
+In ``signoff run signoff/primitives_sky130.toml`` guard_ring passes drc and pex (13.6 fF between the two rings). signoff's lvs refuses a schematic with no device, so the lvs item of guard_ring stays on ``signoff/pending``. In its place ``tests/test_guard_ring.py`` extracts the cell with ``signoff extract`` and checks that the only nets are VSS and VDD, with no device and nothing but capacitance between them. The rings inside the three device cells pass lvs as part of those cells.
+
+The tests also check that each ring's tap is one closed loop whose hole holds the opening (a gap of one grid step fails), that licons run along every side, and that every diffusion of the three device cells lies inside a ring of its body's kind.
+
+Not done
+--------
+
+- The drc of the variants that sign-off does not build (``body="rails"``, no dummies, dummies on A, and five concentric rings at the smallest opening) was run once with the kit's KLayout deck and Magic's full rules outside CI, and both were clean. No test repeats it.
+- cap_array has no diffusion and no ring.
