@@ -1,0 +1,5 @@
+import sys
+
+from isecap.cli import main
+
+sys.exit(main())
