@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from isecap import kits
-from isecap.layout.draw import via_array
+from isecap.layout.draw import Painter, via_array
 
 KIT = kits.get("sky130")
 
@@ -97,6 +97,14 @@ class Box:
 
     def tuple(self):
         return (self.x1, self.y1, self.x2, self.y2)
+
+
+def bounding(boxes):
+    boxes = list(boxes)
+    result = boxes[0]
+    for box in boxes[1:]:
+        result = result.union(box)
+    return result
 
 
 class Vias:
@@ -264,3 +272,9 @@ def draw(painter, kind, width, length, fingers, x=0, y=0, gate_side="bottom", ta
     for box in shapes[1:]:
         outline = outline.union(box)
     return Mos(kind, width, length, fingers, diff, tuple(gates), gate, tuple(columns), body, implant, well, outline)
+
+
+def outline(kind, width, length, fingers, gate_side="bottom"):
+    """Outline of a device whose diffusion starts at the origin, from a scratch drawing."""
+    scratch = Painter.new(KIT, "scratch")
+    return draw(scratch, kind, width, length, fingers, 0, 0, gate_side).outline

@@ -45,12 +45,6 @@ class _Vias(mos.Vias):
         self.painter.rect("met3", *pad.tuple())
 
 
-def _outline(kit, row):
-    """Outline of a row drawn at the origin, from a scratch drawing."""
-    scratch = Painter.new(kit, "scratch")
-    return mos.draw(scratch, row.kind, row.width, row.length, row.fingers, 0, 0, "bottom").outline
-
-
 def draw(painter, rows, ports, supply="VDD", ground="VSS"):
     """Draw PMOS rows over NMOS rows, each net on a met2 strap per row and a met3 trunk on the left.
 
@@ -113,15 +107,13 @@ def draw(painter, rows, ports, supply="VDD", ground="VSS"):
         y = opening_top - margin
         outlines = []
         for row in group:
-            outline = _outline(kit, row)
+            outline = mos.outline(row.kind, row.width, row.length, row.fingers)
             bottom = y - outline.y2  # diffusion origin, so that the outline top sits at y
             device = mos.draw(painter, row.kind, row.width, row.length, row.fingers, x0, bottom, "bottom")
             placed.append((row, device))
             outlines.append(device.outline)
             y = bottom + outline.y1 - ROW_GAP
-        extent = outlines[0]
-        for outline in outlines[1:]:
-            extent = extent.union(outline)
+        extent = mos.bounding(outlines)
         opening = Box(extent.x1 - margin, extent.y1 - margin, extent.x2 + margin, opening_top)
         ring = guard_ring.place(painter, kind, opening)
         if ring.well:

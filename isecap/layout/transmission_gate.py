@@ -14,21 +14,6 @@ def _centre(box, grid=5):
     return ((box.x1 + box.x2) // 2 // grid * grid, (box.y1 + box.y2) // 2 // grid * grid)
 
 
-def _union(boxes):
-    boxes = list(boxes)
-    result = boxes[0]
-    for box in boxes[1:]:
-        result = result.union(box)
-    return result
-
-
-def _outline_offset(kit, kind, width, length, fingers, gate_side):
-    """Outline of a device against its diffusion, from a scratch drawing."""
-    scratch = Painter.new(kit, "scratch")
-    device = mos.draw(scratch, kind, width, length, fingers, 0, 0, gate_side)
-    return device.outline
-
-
 def draw(kit_name, params=None):
     kit = kits.get(kit_name)
     params = coerce(params)
@@ -52,21 +37,21 @@ def draw(kit_name, params=None):
     if node:
         nmos_dummy = mos.draw(painter, "n", wn // 2, length, fingers, dummy_left, wn - wn // 2, "bottom")
         n_devices.append(nmos_dummy)
-    n_extent = _union(device.outline for device in n_devices)
+    n_extent = mos.bounding(device.outline for device in n_devices)
     n_ring = guard_ring.place(painter, "p", n_extent.grow(MARGIN), open_sides=("top",))
     painter.label("met1.label", nbody, *_centre(n_ring.sides[0]))
 
     # PMOS AND ITS RING
     # The n+ ring sits one ring gap above the p+ ring, open below for the same columns.
     p_opening_bottom = n_ring.tap.y2 + guard_ring.gap("p", "n") + guard_ring.WIDTH
-    outline = _outline_offset(kit, "p", wp, length, fingers, "top")
+    outline = mos.outline("p", wp, length, fingers, "top")
     p_bottom = p_opening_bottom + MARGIN - outline.y1
     pmos = mos.draw(painter, "p", wp, length, fingers, 0, p_bottom, "top")
     p_devices = [pmos]
     if node:
         pmos_dummy = mos.draw(painter, "p", wp // 2, length, fingers, dummy_left, p_bottom, "top")
         p_devices.append(pmos_dummy)
-    p_extent = _union(device.outline for device in p_devices)
+    p_extent = mos.bounding(device.outline for device in p_devices)
     p_opening = Box(p_extent.x1 - MARGIN, p_opening_bottom, p_extent.x2 + MARGIN, p_extent.y2 + MARGIN)
     p_ring = guard_ring.place(painter, "n", p_opening, open_sides=("bottom",))
     painter.rect("nwell", *p_ring.well.tuple())
@@ -155,6 +140,6 @@ def draw(kit_name, params=None):
     # SUBSTRATE RING
     # With the bodies on the rails the p+ ring of the NMOS ties the substrate.
     if wells:
-        substrate = guard_ring.place(painter, "p", _union(outer))
+        substrate = guard_ring.place(painter, "p", mos.bounding(outer))
         painter.label("met1.label", "VSS", *_centre(substrate.sides[0]))
     return painter
