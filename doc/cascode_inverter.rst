@@ -85,7 +85,7 @@ With ``limit = "footer"`` a second PMOS copy feeds an NMOS diode (``fdiode``) on
 Layout
 ------
 
-Both cells are drawn by ``isecap.layout.rows``, which places one multi-finger row per device, the PMOS rows inside an n+ guard ring on VDD filled with n-well, and the NMOS rows inside a p+ guard ring on VSS (``doc/guard_ring.rst``). Each row takes its source and drain on two met2 straps over its diffusion and its gate on a third strap beside the gate contacts. Every net runs on its own met3 trunk on the left of the rows, and the ports are labelled on the trunks. The row widths differ a lot, so the core was 2216 um2 for about 730 um2 of device area, and the mirror 619 um2 (commit 7226aea). The rings bring them to 2283 um2 and 671 um2 (signoff run on commit RINGS), and the inverter bench gives the same figures as on commit 7226aea to the digits printed below.
+Both cells are drawn by ``isecap.layout.rows``, which places one multi-finger row per device, the PMOS rows inside an n+ guard ring on VDD filled with n-well, and the NMOS rows inside a p+ guard ring on VSS (``doc/guard_ring.rst``). Each row takes its source and drain on two met2 straps over its diffusion and its gate on a third strap beside the gate contacts. Every net runs on its own met3 trunk on the left of the rows, and the ports are labelled on the trunks. The row widths differ a lot, so the core was 2216 um2 for about 730 um2 of device area, and the mirror 619 um2 (commit 7226aea). The rings bring them to 2283 um2 and 671 um2 (signoff run of .ci/run on commit 5cab306), and the inverter bench gives the same figures as on commit 7226aea to the digits printed below.
 
 Sign-off figures
 ----------------

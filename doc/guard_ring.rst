@@ -57,7 +57,7 @@ Rings in the device cells
 
 Every device outline keeps 0.525 um to the tap of its ring. The rings cost area:
 
-.. list-table:: Cell areas from signoff drc, before the rings (commit c37bb0d) and with them (this change)
+.. list-table:: Cell areas from signoff drc, before the rings (commit c37bb0d) and with them (signoff run of .ci/run on commit 5cab306)
    :header-rows: 1
 
    * - Cell

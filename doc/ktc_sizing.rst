@@ -23,7 +23,7 @@ Command
 
 ``isecap ktc`` takes either ``--bits`` with ``--span`` (V) or ``--cap`` with one or more capacitors, and always ``--temp`` (K). ``--osr`` goes with ``--bits``. Capacitors are given in farads or with a SPICE suffix (f, p, n, u). Bits must be a whole number from 1 to 64, every other value must be positive and finite, and OSR must be at least 1. Bad input gives one line on stderr and exit status 2.
 
-The figures below were printed by ``isecap ktc`` from this tree.
+The figures below were printed by ``isecap ktc`` on commit 5cab306.
 
 .. list-table::
    :header-rows: 1

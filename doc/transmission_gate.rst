@@ -105,7 +105,7 @@ The switch bench forces 1 uA from A to B at every 10 mV level of VCOM +-0.3 V, w
      - 0.24 kohm
      - 8.44 pA (-300 mV)
 
-The stretch row switch_ron (at most 10 kohm) and the row switch_hold_leak (at most 10 pA) both pass. The cell measures 107.4 um2 against 58.1 um2 for the first gate (signoff drc on commit a3c9bc7), and drc, lvs and pex are clean with 8 devices matched, the four dummies among them. The guard rings bring it to 150.5 um2 (signoff run on commit RINGS), where both rows still pass with the same figures to four digits (7.228 kohm at ss, 8.444 pA at ff).
+The stretch row switch_ron (at most 10 kohm) and the row switch_hold_leak (at most 10 pA) both pass. The cell measures 107.4 um2 against 58.1 um2 for the first gate (signoff drc on commit a3c9bc7), and drc, lvs and pex are clean with 8 devices matched, the four dummies among them. The guard rings bring it to 150.5 um2 (signoff run of .ci/run on commit 5cab306), where both rows still pass with the same figures to four digits (7.228 kohm at ss, 8.444 pA at ff).
 
 Magic gives a device whose source and drain are one net, such as a dummy, the whole diffusion of that net on one terminal, while the switch devices keep their own share of B. The extracted netlist therefore counts the junction of B 1.7 times in area and about 4 times in sidewall. With the drawn areas the largest leakage at ff is 3.4 pA instead of 8.4 pA, and the junction capacitance of B is overstated by the same count in every transient run of the extracted cell. The p-well to deep n-well junction is extracted only as a capacitance, so no simulation of the extracted cell shows it turning on.
 
