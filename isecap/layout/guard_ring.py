@@ -17,6 +17,7 @@ WELL_MARGIN = max(mos.NWELL_DIFF_ENCLOSURE, -(-(mos.NWELL_WIDTH - WIDTH) // (2 *
 DEVICE_GAP = 400  # from a device outline to the implant of the ring around it
 MARGIN = DEVICE_GAP + mos.IMPLANT_ENCLOSURE  # from a device outline to the tap
 IMPLANTS = {"p": "psdm", "n": "nsdm"}
+REACH = {"p": mos.IMPLANT_ENCLOSURE, "n": WELL_MARGIN}  # outermost shape beyond the tap
 SIDES = ("bottom", "top", "left", "right")
 
 # Smallest opening inside the tap. A p+ ring keeps psd.2 across its implant hole, and an
@@ -90,7 +91,7 @@ def geometry(kind, opening, open_sides=()):
         raise RingError("a ring keeps met1 on at least one side, for its pin")
     tap = opening.grow(WIDTH)
     well = tap.grow(WELL_MARGIN) if kind == "n" else None
-    extent = well or tap.grow(mos.IMPLANT_ENCLOSURE)
+    extent = tap.grow(REACH[kind])
     return Ring(kind, opening, tap, extent, well, tuple(side for side in SIDES if side in open_sides))
 
 
@@ -155,13 +156,6 @@ def place(painter, kind, opening, open_sides=()):
     return geometry(kind, opening, open_sides)
 
 
-def label_point(box):
-    """A point on the grid inside box."""
-    x = (box.x1 + box.x2) // 2
-    y = (box.y1 + box.y2) // 2
-    return x - x % GRID, y - y % GRID
-
-
 def draw(kit_name, params=None):
     kit = kits.get(kit_name)
     params = coerce(params)
@@ -173,7 +167,7 @@ def draw(kit_name, params=None):
         if previous is not None:
             opening = previous.tap.grow(gap(previous.kind, kind))
         ring = place(painter, kind, opening)
-        painter.label("met1.label", net, *label_point(ring.sides[0]))
+        painter.label("met1.label", net, *ring.sides[0].centre())
         previous = ring
     return painter
 

@@ -98,6 +98,10 @@ class Box:
     def tuple(self):
         return (self.x1, self.y1, self.x2, self.y2)
 
+    def centre(self, grid=5):
+        """The grid point at or just below and left of the centre."""
+        return ((self.x1 + self.x2) // 2 // grid * grid, (self.y1 + self.y2) // 2 // grid * grid)
+
 
 def bounding(boxes):
     boxes = list(boxes)

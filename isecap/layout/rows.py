@@ -94,16 +94,16 @@ def draw(painter, rows, ports, supply="VDD", ground="VSS"):
     # in a p+ ring on the ground.
     margin = guard_ring.MARGIN
     groups = [
-        ([row for row in rows if row.kind == "p"], "n", supply, guard_ring.WELL_MARGIN),
-        ([row for row in rows if row.kind == "n"], "p", ground, mos.IMPLANT_ENCLOSURE),
+        ([row for row in rows if row.kind == "p"], "n", supply),
+        ([row for row in rows if row.kind == "n"], "p", ground),
     ]
     placed = []
     rings = []
     top = 0
-    for group, kind, net, reach_out in groups:
+    for group, kind, net in groups:
         if not group:
             continue
-        opening_top = top - reach_out - guard_ring.WIDTH
+        opening_top = top - guard_ring.REACH[kind] - guard_ring.WIDTH
         y = opening_top - margin
         outlines = []
         for row in group:
@@ -135,7 +135,7 @@ def draw(painter, rows, ports, supply="VDD", ground="VSS"):
         vias.via1(gate.x1 + vias.end, gate_via_y, "h")
         run_to_trunk(row.gate, gate_via_y + vias.size // 2, gate.x1 + vias.end + vias.size + vias.end)
 
-    # Each ring reaches its trunk from the middle of its top and bottom sides.
+    # Each ring reaches its trunk by a met1 stub from the left ends of its top and bottom sides.
     for net, ring in rings:
         for side in ring.sides[:2]:
             centre_y = (side.y1 + side.y2) // 2

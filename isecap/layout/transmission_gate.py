@@ -10,10 +10,6 @@ from isecap.layout.mos_sky130 import Box
 MARGIN = guard_ring.MARGIN
 
 
-def _centre(box, grid=5):
-    return ((box.x1 + box.x2) // 2 // grid * grid, (box.y1 + box.y2) // 2 // grid * grid)
-
-
 def draw(kit_name, params=None):
     kit = kits.get(kit_name)
     params = coerce(params)
@@ -39,7 +35,7 @@ def draw(kit_name, params=None):
         n_devices.append(nmos_dummy)
     n_extent = mos.bounding(device.outline for device in n_devices)
     n_ring = guard_ring.place(painter, "p", n_extent.grow(MARGIN), open_sides=("top",))
-    painter.label("met1.label", nbody, *_centre(n_ring.sides[0]))
+    painter.label("met1.label", nbody, *n_ring.sides[0].centre())
 
     # PMOS AND ITS RING
     # The n+ ring sits one ring gap above the p+ ring, open below for the same columns.
@@ -55,7 +51,7 @@ def draw(kit_name, params=None):
     p_opening = Box(p_extent.x1 - MARGIN, p_opening_bottom, p_extent.x2 + MARGIN, p_extent.y2 + MARGIN)
     p_ring = guard_ring.place(painter, "n", p_opening, open_sides=("bottom",))
     painter.rect("nwell", *p_ring.well.tuple())
-    painter.label("met1.label", pbody, *_centre(p_ring.sides[1]))
+    painter.label("met1.label", pbody, *p_ring.sides[1].centre())
 
     switch_columns = list(zip(nmos.columns, pmos.columns))
     dummy_columns = []
@@ -85,7 +81,7 @@ def draw(kit_name, params=None):
         painter.rect("met2", *strap.tuple())
         for column in columns:
             vias.place(column.x1 + vias.side, strap.y1 + vias.side, "v", "h")
-        painter.label("met2.label", name, *_centre(strap))
+        painter.label("met2.label", name, *strap.centre())
 
     # CLOCK ROUTING
     # CK joins the NMOS switch to the PMOS dummy and CKB the PMOS switch to the NMOS dummy,
@@ -99,7 +95,7 @@ def draw(kit_name, params=None):
         vias.place(side_route + vias.side, bar.y1 + vias.side, "h", "v")
 
         over_top = pmos.diff.y2 + mos.GATE_MET1_FAR + met2_space
-        stub_x = _centre(pmos_dummy.gate)[0] - vias.wire // 2
+        stub_x = pmos_dummy.gate.centre()[0] - vias.wire // 2
         stub_x -= stub_x % 5
         stub_via_y = over_top + vias.side
         painter.rect("met1", stub_x, pmos_dummy.gate.y1, stub_x + vias.wire, stub_via_y + vias.size + vias.end)
@@ -123,8 +119,8 @@ def draw(kit_name, params=None):
         if routes.union(inside) != inside:
             raise ValueError("the clock routes of the transmission gate leave its rings")
 
-    painter.label("met1.label", "CK", *_centre(nmos.gate))
-    painter.label("met1.label", "CKB", *_centre(pmos.gate))
+    painter.label("met1.label", "CK", *nmos.gate.centre())
+    painter.label("met1.label", "CKB", *pmos.gate.centre())
 
     # ISOLATED P-WELL
     # The n-well around the hole over the deep n-well joins the PMOS well.
@@ -141,5 +137,5 @@ def draw(kit_name, params=None):
     # With the bodies on the rails the p+ ring of the NMOS ties the substrate.
     if wells:
         substrate = guard_ring.place(painter, "p", mos.bounding(outer))
-        painter.label("met1.label", "VSS", *_centre(substrate.sides[0]))
+        painter.label("met1.label", "VSS", *substrate.sides[0].centre())
     return painter
