@@ -1,5 +1,3 @@
-"""Process facts that the generators, benches and tests share."""
-
 from dataclasses import dataclass, field
 
 
@@ -25,6 +23,9 @@ class Kit:
     mim_grow_um: float  # width and length the model adds to the drawn plate
     layers: dict = field(default_factory=dict)
     rules: dict = field(default_factory=dict)
+    interconnect: tuple = ()  # conductors and the cuts between them, from the bottom
+    front_end: dict = field(default_factory=dict)  # layer of each role below the first conductor
+    mim_layers: dict = field(default_factory=dict)  # plate, its via, and the metals below and above
 
     def vcom(self, vdd=None):
         return (self.vdd_nom if vdd is None else vdd) / 2

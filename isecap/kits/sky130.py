@@ -46,6 +46,17 @@ KIT = Kit(
         "capm": (89, 44),
         "boundary": (235, 4),
     },
+    interconnect=("li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"),
+    front_end={
+        "diff": "diff",
+        "tap": "tap",
+        "poly": "poly",
+        "contact": "licon",
+        "nwell": "nwell",
+        "n_implant": "nsdm",
+        "p_implant": "psdm",
+    },
+    mim_layers={"plate": "capm", "via": "via3", "below": "met3", "above": "met4"},
     rules={
         # MiM capacitor
         "capm.width": 1000,
