@@ -35,7 +35,7 @@ The MOS devices are extracted with klayout.db, and every device whose source and
 Results
 -------
 
-The figures below are from ``make geometry`` on the cells that ``make`` builds, in the ``.ci/run`` named in the README. No cell has a miss.
+The figures below are from ``make geometry`` in ``.ci/run`` on a clean clone of 4797cca. No cell has a miss.
 
 .. list-table::
    :header-rows: 1

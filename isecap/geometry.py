@@ -81,11 +81,11 @@ def load(path, cell_name=None):
 
 
 def kit_for(path, name=None):
-    name = name or pathlib.Path(path).resolve().parent.name
     try:
-        kit = kits.get(name)
+        kit = kits.get(name or pathlib.Path(path).resolve().parent.name)
     except kits.UnknownKit as error:
-        raise GeometryError(f"{error}; name the kit with --kit") from None
+        hint = "" if name else "; name the kit with --kit"
+        raise GeometryError(f"{error}{hint}") from None
     if not kit.interconnect or not kit.front_end or not kit.mim_layers:
         raise GeometryError(f"kit {kit.name} does not describe its interconnect, front end and MiM layers yet")
     return kit
@@ -377,8 +377,7 @@ def transistors(nets, report):
 
 
 def check(path, kit_name=None, cell_name=None):
-    kit = kits.get(kit_name) if kit_name else None
-    kit = kit_for(path, kit.name if kit else None)
+    kit = kit_for(path, kit_name)
     layout, cell = load(path, cell_name)
     nets = Nets(kit, layout, cell)
     if nets.labels == 0:
@@ -410,7 +409,7 @@ def main(argv=None):
     for path in arguments.layouts:
         try:
             report = check(path, arguments.kit, arguments.cell)
-        except (GeometryError, kits.UnknownKit) as error:
+        except GeometryError as error:
             print(f"geometry: {error}", file=sys.stderr)
             status = 2
             continue

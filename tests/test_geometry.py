@@ -213,8 +213,9 @@ def test_kit_not_named_by_the_folder(cells, tmp_path):
         geometry.check(path)
 
 
-def test_unknown_kit(cells):
+def test_unknown_kit(cells, capsys):
     assert geometry.main(["--kit", "nokit", str(cells["cap_array"])]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
 
 
 # COMMAND
