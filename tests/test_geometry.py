@@ -86,6 +86,15 @@ def test_all_dummies_deleted(cells, tmp_path):
     assert report.misses[0].startswith("0 of 30 dummies; missing at (0, 0), (0, 1)")
 
 
+def test_unit_with_a_floating_top_plate(cells, tmp_path):
+    # (1, 2) holds C1. Without its via4 the unit drops out of C1, whose centroid moves by
+    # one unit's share.
+    path = mutants.float_top_plate(cells["cap_array"], tmp_path / "cap_array.gds", (1, 2))
+    report = run(path, "cap_array")
+    assert report.value("centroid.C1").startswith("7 units")
+    assert report.misses[0].endswith("has its plates on no pin and C1_BOT")
+
+
 def test_exchanged_connections_move_both_centroids_by_hand_count(cells, tmp_path):
     path = mutants.exchange_connections(cells["cap_array"], tmp_path / "cap_array.gds", (3, 6), (5, 4))
     report = run(path, "cap_array")

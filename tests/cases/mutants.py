@@ -56,6 +56,14 @@ def delete_units(path, target, places):
     return target
 
 
+def float_top_plate(path, target, place):
+    """Delete the via4 that takes one unit's top plate to its track."""
+    layout, cell = flat(path, "cap_array")
+    _via4(layout, cell, plates(layout, cell)[place]).delete()
+    layout.write(str(target))
+    return target
+
+
 def ring_places(rows=7, columns=10):
     return [
         (row, column)
