@@ -79,7 +79,7 @@ def test_one_dummy_missing_at_ring_place(cells, tmp_path):
 
 
 def test_all_dummies_deleted(cells, tmp_path):
-    path = mutants.delete_units(cells["cap_array"], tmp_path / "cap_array.gds", mutants.ring_places())
+    path = mutants.delete_units(cells["cap_array"], tmp_path / "cap_array.gds", sorted(geometry.ring_places(5, 8)))
     report = run(path, "cap_array")
     assert report.value("mim.core") == "5 x 8"
     assert report.value("mim.dummies") == "0 of 30"
@@ -95,36 +95,53 @@ def test_unit_with_a_floating_top_plate(cells, tmp_path):
     assert report.misses[0].endswith("has its plates on no pin and C1_BOT")
 
 
-def test_exchanged_connections_move_both_centroids_by_hand_count(cells, tmp_path):
-    path = mutants.exchange_connections(cells["cap_array"], tmp_path / "cap_array.gds", (3, 6), (5, 4))
-    report = run(path, "cap_array")
+# Hand counts of the exchange cases. The unit pitch is 9540 nm across and 9600 nm up.
+# - C2 leaves (3, 6) for (5, 4), two rows up and two columns left, as one of 8 units:
+#   (-2 * 9540 / 8, 2 * 9600 / 8) = (-2385, 2400) nm, 3383.5 nm off. C3 makes the opposite
+#   move as one of 24 units: (2 * 9540 / 24, -2 * 9600 / 24) = (795, -800) nm, 1127.8 nm off.
+# - C1 at (1, 2) and C3 at (1, 1) trade places one column apart, the smallest move in the
+#   array: C1 moves -9540 / 8 = -1192.5 nm and C3 +9540 / 24 = 397.5 nm.
+EXCHANGES = {
+    "C2_and_C3_across": (
+        (3, 6),
+        (5, 4),
+        {
+            "C1": "8 units, offset (0, 0) dbu, 0 um",
+            "C2": "8 units, offset (-2385, 2400) dbu, 3.384 um",
+            "C3": "24 units, offset (795, -800) dbu, 1.128 um",
+        },
+        "C2 3.384 um",
+    ),
+    "C1_and_C3_neighbours": (
+        (1, 2),
+        (1, 1),
+        {
+            "C1": "8 units, offset (-2385/2, 0) dbu, 1.193 um",
+            "C2": "8 units, offset (0, 0) dbu, 0 um",
+            "C3": "24 units, offset (795/2, 0) dbu, 0.398 um",
+        },
+        "C1 1.193 um",
+    ),
+}
 
-    # The unit pitch is 9540 nm across and 9600 nm up. C2 leaves (3, 6) for (5, 4), two rows
-    # up and two columns left, and is one of 8 units: (-2 * 9540 / 8, 2 * 9600 / 8) =
-    # (-2385, 2400) nm, 3383.5 nm off. C3 makes the opposite move as one of 24 units:
-    # (2 * 9540 / 24, -2 * 9600 / 24) = (795, -800) nm, 1127.8 nm off.
-    assert report.value("mim.pitch_um") == "9.54 x 9.6"
-    assert report.value("centroid.C2") == "8 units, offset (-2385, 2400) dbu, 3.384 um"
-    assert report.value("centroid.C3") == "24 units, offset (795, -800) dbu, 1.128 um"
+
+def test_hand_count_of_the_largest_offset():
     assert math.isclose(math.hypot(2385, 2400), 3383.5, abs_tol=0.1)
-    assert report.value("centroid.worst") == "C2 3.384 um"
-    assert report.value("mim.dummies") == "30 of 30"
-    assert report.misses == [
-        "the C2 centroid sits 3.384 um off the array centre",
-        "the C3 centroid sits 1.128 um off the array centre",
-    ]
+    assert math.isclose(math.hypot(795, 800), 1127.8, abs_tol=0.1)
 
 
-def test_neighbours_exchanged_keep_counts_and_move_centroids(cells, tmp_path):
-    # (1, 1) holds C3 and (1, 2) holds C1. One column apart, C1 moves -9540 / 8 nm and C3
-    # +9540 / 24 nm, the smallest move of a unit in the array.
-    path = mutants.exchange_connections(cells["cap_array"], tmp_path / "cap_array.gds", (1, 2), (1, 1))
+@pytest.mark.parametrize("first, second, centroids, largest", EXCHANGES.values(), ids=EXCHANGES.keys())
+def test_exchanged_connections_keep_counts_and_move_centroids(cells, tmp_path, first, second, centroids, largest):
+    path = mutants.exchange_connections(cells["cap_array"], tmp_path / "cap_array.gds", first, second)
     report = run(path, "cap_array")
-    assert report.value("centroid.C1") == "8 units, offset (-2385/2, 0) dbu, 1.193 um"
-    assert report.value("centroid.C3") == "24 units, offset (795/2, 0) dbu, 0.398 um"
-    assert report.value("centroid.C2") == "8 units, offset (0, 0) dbu, 0 um"
-    assert report.value("centroid.worst") == "C1 1.193 um"
-    assert len(report.misses) == 2
+    assert report.value("mim.pitch_um") == "9.54 x 9.6"
+    assert report.value("mim.dummies") == "30 of 30"
+    assert {name: report.value(f"centroid.{name}") for name in centroids} == centroids
+    assert report.value("centroid.worst") == largest
+    moved = sorted(name for name, value in centroids.items() if not value.endswith(" 0 um"))
+    assert report.misses == [
+        f"the {name} centroid sits {report.value(f'centroid.{name}').split(', ')[-1]} off the array centre" for name in moved
+    ]
 
 
 @pytest.mark.parametrize(

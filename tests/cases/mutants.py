@@ -5,7 +5,7 @@ import klayout.db as kdb
 from isecap import kits
 from isecap.build import build
 from isecap.circuits.cap_array import CapArrayParams
-from isecap.layout import cap_array
+from isecap.layout import cap_array, guard_ring
 
 KIT = kits.get("sky130")
 UNIT_LAYERS = ("capm", "met3", "met4", "via2", "via3", "via4")
@@ -62,15 +62,6 @@ def float_top_plate(path, target, place):
     _via4(layout, cell, plates(layout, cell)[place]).delete()
     layout.write(str(target))
     return target
-
-
-def ring_places(rows=7, columns=10):
-    return [
-        (row, column)
-        for row in range(rows)
-        for column in range(columns)
-        if row in (0, rows - 1) or column in (0, columns - 1)
-    ]
 
 
 def _landing(layout, cell, box):
@@ -158,15 +149,18 @@ def strip_labels(path, target, cell_name):
 
 # RINGS
 
-def open_ring(path, target, cell_name, kind, which=0, step=None):
-    """Cut the tap of one ring of the given kind across its bottom side, one grid step wide."""
-    step = step or KIT.grid_nm
+def _rings(layout, cell, kind):
+    """Merged taps of one kind, smallest ring first."""
+    return sorted(guard_ring.taps(layout, cell, kind).merged().each(), key=lambda ring: ring.bbox().area())
+
+
+def open_ring(path, target, cell_name, kind):
+    """Cut the tap of the smallest ring of the given kind across its bottom side, one grid step wide."""
     layout, cell = flat(path, cell_name)
-    tap, implant = index(layout, "tap"), index(layout, "psdm" if kind == "p" else "nsdm")
-    rings = sorted((kdb.Region(cell.shapes(tap)) & kdb.Region(cell.shapes(implant))).merged().each(), key=lambda ring: ring.bbox().area())
-    box = rings[which].bbox()
+    box = _rings(layout, cell, kind)[0].bbox()
     middle = (box.left + box.right) // 2 // KIT.grid_nm * KIT.grid_nm
-    cut = kdb.Box(middle, box.bottom, middle + step, box.bottom + KIT.rule("mos.tap_width"))
+    cut = kdb.Box(middle, box.bottom, middle + KIT.grid_nm, box.bottom + guard_ring.WIDTH)
+    tap = index(layout, "tap")
     remaining = kdb.Region(cell.shapes(tap)) - kdb.Region(cut)
     cell.shapes(tap).clear()
     cell.shapes(tap).insert(remaining)
@@ -175,12 +169,10 @@ def open_ring(path, target, cell_name, kind, which=0, step=None):
 
 
 def drop_side_contacts(path, target, cell_name, kind, side):
-    """Delete every contact that reaches into one side of the first ring of the given kind."""
+    """Delete every contact that reaches into one side of the smallest ring of the given kind."""
     layout, cell = flat(path, cell_name)
-    tap, implant = index(layout, "tap"), index(layout, "psdm" if kind == "p" else "nsdm")
-    ring = next((kdb.Region(cell.shapes(tap)) & kdb.Region(cell.shapes(implant))).merged().each())
-    outer = ring.bbox()
-    width = KIT.rule("mos.tap_width")
+    outer = _rings(layout, cell, kind)[0].bbox()
+    width = guard_ring.WIDTH
     strips = {
         "bottom": kdb.Box(outer.left + width, outer.bottom, outer.right - width, outer.bottom + width),
         "left": kdb.Box(outer.left, outer.bottom + width, outer.left + width, outer.top - width),
