@@ -4,7 +4,7 @@ EXTRAS_sky130 := sky130,test
 EXTRAS_sg13g2 := sg13g2,test
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venvs cells test pytest geometry signoff clean
+.PHONY: all venvs cells test pytest geometry kit-lvs signoff clean
 
 all: venvs cells
 
@@ -21,11 +21,13 @@ cells: venvs
 	.venv/sky130/bin/python -m isecap.build --kit sky130 --out build/sky130
 	.venv/sg13g2/bin/python -m isecap.build --kit sg13g2 --out build/sg13g2
 
-test: pytest geometry signoff
+test: pytest geometry kit-lvs signoff
 
+# Each kit's tests run in its own environment, and kit-neutral ones with the first kit.
 # pytest exits 5 when it collects no test, which fails the recipe as it should.
 pytest: all
-	@start=$$(date +%s); status=0; .venv/sky130/bin/python -m pytest -q || status=$$?; \
+	@start=$$(date +%s); status=0; \
+	for kit in $(KITS); do .venv/$$kit/bin/python -m pytest -q --kit $$kit || status=1; done; \
 	echo "=== stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # The geometry check reads the cells as they are built, so it is run after make. A kit with
@@ -39,9 +41,17 @@ geometry:
 	if [ $$found = 0 ]; then echo "geometry: no built cell under build/; run make first" >&2; status=1; fi; \
 	echo "=== stage geometry: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# The kit's own KLayout LVS of every SG13G2 cell, beside signoff's Magic and netgen.
+kit-lvs: all
+	@start=$$(date +%s); status=0; \
+	PYTHONPATH=$(CURDIR) .venv/sg13g2/bin/python -m isecap.kit_lvs --kit sg13g2 --out build/sg13g2/kit_lvs build/sg13g2/*.gds || status=1; \
+	echo "=== stage kit-lvs: $$(( $$(date +%s) - start )) s"; exit $$status
+
 signoff: all
-	@start=$$(date +%s); status=0; signoff run signoff/primitives_sky130.toml || status=$$?; \
-	echo "=== stage signoff primitives_sky130: $$(( $$(date +%s) - start )) s"; exit $$status
+	@status=0; for name in primitives_sky130 primitives_sg13g2; do \
+		start=$$(date +%s); signoff run signoff/$$name.toml || status=1; \
+		echo "=== stage signoff $$name: $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -2,7 +2,8 @@
 
 * The wells sit at the edges of the span, the NMOS body at VCOM - span and the PMOS body
 * at VCOM + span, so no junction of a held node is forward-biased at any level of the span.
-.param itest=1u span=0.3
+* The output span of the kit comes from build/KIT/kit.sp, which the configuration includes.
+.param itest=1u
 
 * The default gmin of 1 pS across every junction would add a few pA to the leakage.
 .option gmin=1e-15

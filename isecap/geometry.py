@@ -107,6 +107,14 @@ class Nets:
 
         diff, poly, contact = self.layer(front["diff"]), self.layer(front["poly"]), self.layer(front["contact"])
         tap, nwell = self.layer(front["tap"]), self.layer(front["nwell"])
+        self.tap_shapes = self.region(front["tap"])
+        if front["tap"] == front["diff"]:
+            # The kit draws taps on the active layer: a tap is an active area that no gate crosses.
+            tap, diff = diff.not_interacting(poly), diff.interacting(poly)
+            self.l2n.register(tap, "tap")
+            self.l2n.register(diff, "diff")
+            self.tap_shapes = self.tap_shapes.not_interacting(self.region(front["poly"]))
+        self.tap = tap
         self.gates = diff & poly
         self.nmos_gates = self.gates - nwell
         self.pmos_gates = self.gates & nwell
@@ -161,7 +169,8 @@ class Nets:
         return kdb.Region(self.cell.begin_shapes_rec(self.layout.layer(*self.kit.layer(name))))
 
     def name_at(self, layer, point):
-        net = self.l2n.probe_net(self.layer(layer), point)
+        region = self.layer(layer) if isinstance(layer, str) else layer
+        net = self.l2n.probe_net(region, point)
         return net.name if net is not None and net.name else None
 
     def devices(self):
@@ -303,7 +312,7 @@ def capacitors(nets, report):
 def rings(nets, report):
     dbu = nets.layout.dbu
     front = nets.kit.front_end
-    taps = nets.region(front["tap"])
+    taps = nets.tap_shapes
     contacts = nets.region(front["contact"])
 
     def span(box):
@@ -311,8 +320,11 @@ def rings(nets, report):
 
     holes = {"p": kdb.Region(), "n": kdb.Region()}
     count = 0
-    for kind, implant in (("p", front["p_implant"]), ("n", front["n_implant"])):
-        for polygon in (taps & nets.region(implant)).merged().each():
+    # Without an n implant layer of its own, the kit dopes n+ wherever p+ is not drawn.
+    p_taps = taps & nets.region(front["p_implant"])
+    n_taps = taps & nets.region(front["n_implant"]) if front.get("n_implant") else taps - p_taps
+    for kind, kind_taps in (("p", p_taps), ("n", n_taps)):
+        for polygon in kind_taps.merged().each():
             count += 1
             outer = polygon.bbox()
             label = f"ring.{count}"
@@ -339,7 +351,7 @@ def rings(nets, report):
             on_ring = contacts & kdb.Region(polygon)
             counts = [(on_ring & kdb.Region(strip)).count() for strip in strips]
             probe = kdb.Point((outer.left + outer.right) // 2, (outer.bottom + inner.bottom) // 2)
-            net = nets.name_at(front["tap"], probe) or "no pin"
+            net = nets.name_at(nets.tap, probe) or "no pin"
             gates = nets.nmos_gates if kind == "p" else nets.pmos_gates
             guarded = gates.inside(kdb.Region(hole)).count()
             sides = ", ".join(f"{side} {value}" for side, value in zip(SIDES, counts))

@@ -9,15 +9,16 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 
 
-def sky130_header(vdd=1.8, temp=27):
-    """The whole library at tt. Its ss and ff sections keep the passives nominal, unlike signoff's corners."""
+def sky130_header(vdd=1.8, temp=27, span=0.3):
+    """The whole library at tt, and the kit's span as build/sky130/kit.sp gives it. Its ss and ff
+    sections keep the passives nominal, unlike signoff's corners."""
     library = pathlib.Path(needs.variable("PDK_ROOT")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    return f'.lib "{library}" tt\n.temp {temp}\n.param vdd={vdd}\n'
+    return f'.lib "{library}" tt\n.temp {temp}\n.param vdd={vdd}\n.param span={span}\n'
 
 
-def bare_header(vdd=1.8, temp=27):
+def bare_header(vdd=1.8, temp=27, span=0.3):
     """No models, for benches run on a stand-in cell of ideal elements."""
-    return f".temp {temp}\n.param vdd={vdd}\n"
+    return f".temp {temp}\n.param vdd={vdd}\n.param span={span}\n"
 
 
 def capacitor_header(vdd=1.8, temp=27):

@@ -52,7 +52,7 @@ def test_unit_pitch_keeps_the_mim_rules(array):
     kit = kits.get("sky130")
     frame = cap_array.frame(kit, CapArrayParams())
     assert frame.pitch_x - frame.side >= kit.rule("capm.space")
-    assert frame.pitch_x - frame.side - cap_array.STRIP >= kit.rule("capm.unrelated_met3_space")
+    assert frame.pitch_x - frame.side - frame.strip >= kit.rule("capm.unrelated_met3_space")
     assert frame.pitch_y - frame.side - 2 * kit.rule("capm.met3_enclosure") >= kit.rule("capm.bottom_plate_space")
 
 

@@ -1,5 +1,3 @@
-"""Common-centroid MiM capacitor array with a full dummy ring."""
-
 import math
 import numbers
 import re
@@ -7,6 +5,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 
 from isecap import kits
+from isecap.circuits import common
 
 DUMMY = "dummy"
 _NAME = re.compile(r"^[A-Za-z][A-Za-z0-9]*$")
@@ -168,10 +167,19 @@ def check_placement(params, grid):
 
 
 def unit_side_um(kit, unit_ff):
-    """Side of a square plate whose model capacitance is unit_ff, on the kit's grid."""
-    side = math.sqrt(unit_ff / kit.mim_ff_per_um2) - kit.mim_grow_um
+    """Side of a square plate whose model capacitance is unit_ff, on the kit's grid.
+
+    The model gives area * (a + grow)^2 + perimeter * 4 (a + grow) for a drawn side a."""
+    area, perimeter = kit.mim_ff_per_um2, kit.mim_ff_per_um
+    side = (math.sqrt(4 * perimeter**2 + area * unit_ff) - 2 * perimeter) / area - kit.mim_grow_um
     grid = kit.grid_nm / 1000
     return round(side / grid) * grid
+
+
+def unit_ff(kit, side_um):
+    """Model capacitance of a square plate of side side_um."""
+    grown = side_um + kit.mim_grow_um
+    return kit.mim_ff_per_um2 * grown**2 + 4 * kit.mim_ff_per_um * grown
 
 
 def port_names(params):
@@ -186,8 +194,7 @@ def module(kit_name, params=None):
 
     kit = kits.get(kit_name)
     params = params or CapArrayParams()
-    side = round(unit_side_um(kit, params.unit_ff), 3)
-    mim = _mim_primitive(kit)
+    side = common.to_nm(unit_side_um(kit, params.unit_ff))
 
     cell = h.Module(name="cap_array")
     for port in port_names(params):
@@ -198,27 +205,13 @@ def module(kit_name, params=None):
         top = getattr(cell, f"{name}_TOP")
         bottom = getattr(cell, f"{name}_BOT")
         for _ in range(count):
-            cell.add(mim(w=side, l=side)(p=top, n=bottom), name=f"c{index}")
+            cell.add(common.capacitor(kit, side, side)(p=top, n=bottom), name=f"c{index}")
             index += 1
     for _ in range(params.dummies):
-        cell.add(mim(w=side, l=side)(p=cell.VSS, n=cell.VSS), name=f"c{index}")
+        cell.add(common.capacitor(kit, side, side)(p=cell.VSS, n=cell.VSS), name=f"c{index}")
         index += 1
     return cell
 
 
-def _mim_primitive(kit):
-    if kit.name == "sky130":
-        from sky130_hdl21.primitives import MIM_M3
-
-        return MIM_M3
-    raise NotImplementedError(f"cap_array has no schematic generator for {kit.name} yet")
-
-
 def netlist(kit_name, params=None):
-    import io
-
-    import hdl21 as h
-
-    text = io.StringIO()
-    h.netlist(module(kit_name, params), text, fmt="spice")
-    return text.getvalue()
+    return common.write(kits.get(kit_name), module(kit_name, params))

@@ -79,4 +79,4 @@ def module(kit_name, params=None):
 
 
 def netlist(kit_name, params=None):
-    return write(module(kit_name, params))
+    return write(kits.get(kit_name), module(kit_name, params))

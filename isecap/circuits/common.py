@@ -125,18 +125,33 @@ def check_size(kit, name, width_nm, length_nm_):
         )
 
 
-def primitives(kit):
-    from sky130_hdl21.primitives.prim_dicts import xtors
+def size(kit, nm):
+    """A length in nm as the kit's Hdl21 package wants it."""
+    import hdl21 as h
 
-    found = {module.name: module for module in xtors.values()}
-    return {"n": found[kit.nmos], "p": found[kit.pmos]}
+    value = Decimal(nm) / 1000
+    return value if kit.hdl21_um else h.Prefixed(number=value, prefix=h.Prefix.MICRO)
+
+
+def mos(kit, kind, width_nm, length_nm_):
+    import hdl21 as h
+
+    kinds = {"n": h.MosType.NMOS, "p": h.MosType.PMOS}
+    return h.Mos(
+        tp=kinds[kind], family=h.MosFamily.CORE, vth=h.MosVth.STD, w=size(kit, width_nm), l=size(kit, length_nm_)
+    )
+
+
+def capacitor(kit, width_nm, length_nm_):
+    import hdl21 as h
+
+    return h.PhysicalCapacitor(model=kit.hdl21_mim, w=size(kit, width_nm), l=size(kit, length_nm_))
 
 
 def build_module(kit, name, ports, entries):
-    """An Hdl21 module of one transistor per entry (name, kind, drain, gate, source, body, width_nm, length_nm)."""
+    """An Hdl21 module of one generic transistor per entry (name, kind, drain, gate, source, body, width_nm, length_nm)."""
     import hdl21 as h
 
-    primitive = primitives(kit)
     cell = h.Module(name=name)
     for port in ports:
         cell.add(h.Port(name=port))
@@ -144,15 +159,29 @@ def build_module(kit, name, ports, entries):
         for net in (drain, gate, source, body):
             if not hasattr(cell, net):
                 cell.add(h.Signal(name=net))
-        transistor = primitive[kind](w=Decimal(width) / 1000, l=Decimal(length) / 1000)
         nets = {"d": drain, "g": gate, "s": source, "b": body}
+        transistor = mos(kit, kind, width, length)
         cell.add(transistor(**{pin: getattr(cell, net) for pin, net in nets.items()}), name=entry_name)
     return cell
 
 
-def write(module):
+def compile_for(kit, module):
+    """Replace the generic devices of module by the kit's own."""
+    import importlib
+
+    try:
+        package = importlib.import_module(kit.hdl21_package)
+    except ImportError as error:
+        raise ImportError(
+            f"{kit.name} schematics need {kit.hdl21_package}, which this Python cannot import: {error}"
+        ) from error
+    package.compile(module)
+    return module
+
+
+def write(kit, module):
     import hdl21 as h
 
     text = io.StringIO()
-    h.netlist(module, text, fmt="spice")
+    h.netlist(compile_for(kit, module), text, fmt="spice")
     return text.getvalue()

@@ -9,10 +9,12 @@ class UnknownKit(ValueError):
 class Kit:
     name: str
     pdk: str
-    hdl21_package: str
+    hdl21_package: str  # compiles Hdl21's generic devices to the kit's own
+    hdl21_um: bool  # the package writes sizes as given, and the kit's models read them in um
     nmos: str
     pmos: str
     mim: str
+    hdl21_mim: str  # model name under which the package compiles a generic capacitor
     vdd_min: float
     vdd_nom: float
     vdd_max: float
@@ -20,12 +22,15 @@ class Kit:
     dbu_nm: int
     grid_nm: int
     mim_ff_per_um2: float
+    mim_ff_per_um: float  # perimeter term
     mim_grow_um: float  # width and length the model adds to the drawn plate
     layers: dict = field(default_factory=dict)
     rules: dict = field(default_factory=dict)
     interconnect: tuple = ()  # conductors and the cuts between them, from the bottom
     front_end: dict = field(default_factory=dict)  # layer of each role below the first conductor
     mim_layers: dict = field(default_factory=dict)  # plate, its via, and the metals below and above
+    lvs_deck: str = ""  # the kit's own KLayout LVS runner, under the kit's folder
+    lvs_devices: dict = field(default_factory=dict)  # element letter of each model in the deck's netlist
 
     def vcom(self, vdd=None):
         return (self.vdd_nom if vdd is None else vdd) / 2
@@ -40,11 +45,12 @@ class Kit:
         except KeyError:
             raise KeyError(f"kit {self.name} has no layer {name!r}") from None
 
-    def rule(self, name):
-        try:
+    def rule(self, name, default=None):
+        if name in self.rules:
             return self.rules[name]
-        except KeyError:
-            raise KeyError(f"kit {self.name} has no rule {name!r}") from None
+        if default is not None:
+            return default
+        raise KeyError(f"kit {self.name} has no rule {name!r}")
 
 
 def _load():

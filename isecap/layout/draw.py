@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import klayout.db as kdb
 
 
@@ -54,6 +56,12 @@ class Painter:
         self.check(x, y)
         (cell or self.cell).shapes(self.index(name)).insert(kdb.Text(text, kdb.Trans(x, y)))
 
+    def write(self, path):
+        """Write the cell alone, without the PCell variants that were flattened into it."""
+        options = kdb.SaveLayoutOptions()
+        options.select_cell(self.cell.cell_index())
+        self.layout.write(str(path), options)
+
     def place(self, child, x, y, cell=None):
         self.check(x, y)
         (cell or self.cell).insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(x, y)))
@@ -77,3 +85,54 @@ def via_array(painter, name, x1, y1, x2, y2, size, space, cell=None):
             y = y0 + row * pitch
             painter.rect(name, x, y, x + size, y + size, cell)
     return columns * rows
+
+
+@dataclass(frozen=True)
+class Box:
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def union(self, other):
+        if other is None:
+            return self
+        return Box(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
+
+    def shift(self, dx, dy):
+        return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    def widen(self, minimum, grid=5):
+        """Grow the box sideways about its centre until it is at least minimum wide."""
+        missing = minimum - self.width
+        if missing <= 0:
+            return self
+        left = missing // 2 // grid * grid
+        return Box(self.x1 - left, self.y1, self.x2 + missing - left, self.y2)
+
+    def tuple(self):
+        return (self.x1, self.y1, self.x2, self.y2)
+
+    def centre(self, grid=5):
+        """The grid point at or just below and left of the centre."""
+        return ((self.x1 + self.x2) // 2 // grid * grid, (self.y1 + self.y2) // 2 // grid * grid)
+
+
+def bounding(boxes):
+    boxes = list(boxes)
+    result = boxes[0]
+    for box in boxes[1:]:
+        result = result.union(box)
+    return result

@@ -4,9 +4,9 @@ import klayout.db as kdb
 
 from isecap import kits
 from isecap.circuits.guard_ring import check_kit, coerce
-from isecap.layout import mos_sky130 as mos
+from isecap.layout.devices import sky130 as mos
 from isecap.layout.draw import Painter, via_array
-from isecap.layout.mos_sky130 import Box
+from isecap.layout.devices.sky130 import Box
 
 KIT = kits.get("sky130")
 GRID = KIT.grid_nm

@@ -2,9 +2,9 @@ from dataclasses import dataclass
 
 from isecap import kits
 from isecap.layout import guard_ring
-from isecap.layout import mos_sky130 as mos
+from isecap.layout.devices import sky130 as mos
 from isecap.layout.draw import Painter
-from isecap.layout.mos_sky130 import Box
+from isecap.layout.devices.sky130 import Box
 
 ROW_GAP = 400  # between device outlines, which include their implants, so above the implant space
 NWELL_PTAP_GAP = 400  # from the n-well edge to the implant of the p+ ring below it

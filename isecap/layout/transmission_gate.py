@@ -3,9 +3,9 @@ import klayout.db as kdb
 from isecap import kits
 from isecap.circuits.transmission_gate import body_nets, check_kit, coerce
 from isecap.layout import guard_ring
-from isecap.layout import mos_sky130 as mos
+from isecap.layout.devices import sky130 as mos
 from isecap.layout.draw import Painter
-from isecap.layout.mos_sky130 import Box
+from isecap.layout.devices.sky130 import Box
 
 MARGIN = guard_ring.MARGIN
 

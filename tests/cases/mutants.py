@@ -125,13 +125,13 @@ def exchange_connections(path, target, first, second):
     for point in new:
         cell.shapes(index(layout, "via2")).insert(square(point, KIT.rule("via2.size")))
         cell.shapes(index(layout, "via1")).insert(square(point, KIT.rule("via1.size")))
-        landing = square(point, cap_array.TRACK)
+        landing = square(point, frame.track)
         wires = kdb.Region(cell.shapes(met1))
         if wires.interacting(kdb.Region(landing)).is_empty():
             # The new group's track starts right of this unit, so it is drawn on to the landing.
             line = kdb.Region(kdb.Box(point.x, point.y - 1, point.x + 10**8, point.y + 1))
             start = min(polygon.bbox().left for polygon in wires.interacting(line).each() if polygon.bbox().left > point.x)
-            cell.shapes(met1).insert(kdb.Box(point.x, point.y - cap_array.WIRE // 2, start, point.y + cap_array.WIRE // 2))
+            cell.shapes(met1).insert(kdb.Box(point.x, point.y - frame.wire // 2, start, point.y + frame.wire // 2))
         cell.shapes(met1).insert(landing)
     layout.write(str(target))
     return target

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from isecap import kits
-from isecap.layout.draw import Painter, via_array
+from isecap.layout.draw import Box, Painter, bounding, via_array
 
 KIT = kits.get("sky130")
 
@@ -58,57 +58,6 @@ GATE_MET1_FAR = GATE_MET1_NEAR + GATE_MET1
 # and a full implant space to the device implant.
 TAP_NEAR = max(GATE_LICON_FAR + POLY_LICON_PSDM_SPACE, IMPLANT_ENCLOSURE + IMPLANT_SPACE) + IMPLANT_ENCLOSURE
 TAP_FAR = TAP_NEAR + TAP_WIDTH
-
-
-@dataclass(frozen=True)
-class Box:
-    x1: int
-    y1: int
-    x2: int
-    y2: int
-
-    @property
-    def width(self):
-        return self.x2 - self.x1
-
-    @property
-    def height(self):
-        return self.y2 - self.y1
-
-    def grow(self, dx, dy=None):
-        dy = dx if dy is None else dy
-        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
-
-    def union(self, other):
-        if other is None:
-            return self
-        return Box(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
-
-    def shift(self, dx, dy):
-        return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
-
-    def widen(self, minimum, grid=5):
-        """Grow the box sideways about its centre until it is at least minimum wide."""
-        missing = minimum - self.width
-        if missing <= 0:
-            return self
-        left = missing // 2 // grid * grid
-        return Box(self.x1 - left, self.y1, self.x2 + missing - left, self.y2)
-
-    def tuple(self):
-        return (self.x1, self.y1, self.x2, self.y2)
-
-    def centre(self, grid=5):
-        """The grid point at or just below and left of the centre."""
-        return ((self.x1 + self.x2) // 2 // grid * grid, (self.y1 + self.y2) // 2 // grid * grid)
-
-
-def bounding(boxes):
-    boxes = list(boxes)
-    result = boxes[0]
-    for box in boxes[1:]:
-        result = result.union(box)
-    return result
 
 
 class Vias:
@@ -282,3 +231,13 @@ def outline(kind, width, length, fingers, gate_side="bottom"):
     """Outline of a device whose diffusion starts at the origin, from a scratch drawing."""
     scratch = Painter.new(KIT, "scratch")
     return draw(scratch, kind, width, length, fingers, 0, 0, gate_side).outline
+
+
+# MIM UNIT
+def mim_unit(painter, x, y, side):
+    """The plate of a unit with its vias, lower left corner at (x, y)."""
+    rule = painter.kit.rule
+    painter.rect("capm", x, y, x + side, y + side)
+    inset = rule("capm.via3_enclosure")
+    via_array(painter, "via3", x + inset, y + inset, x + side - inset, y + side - inset, rule("via3.size"), rule("via3.space"))
+    return Box(x, y, x + side, y + side)
