@@ -7,7 +7,7 @@ from isecap.cli import Parser
 
 CELLS = {
     "sky130": ["guard_ring", "cap_array", "transmission_gate", "cascode_inverter", "bias_mirror"],
-    "sg13g2": ["cap_array"],
+    "sg13g2": ["cap_array", "transmission_gate"],
 }
 
 
@@ -35,7 +35,11 @@ def build(kit_name, out, cells=None):
         circuit = importlib.import_module(f"isecap.circuits.{cell}")
         layout = importlib.import_module(f"isecap.layout.{cell}")
         (out / f"{cell}.spice").write_text(circuit.netlist(kit.name))
-        layout.draw(kit.name).write(out / f"{cell}.gds")
+        painter = layout.draw(kit.name)
+        painter.write(out / f"{cell}.gds")
+        if kit.lvs_devices:
+            lines = "".join(f"{line}\n" for line in painter.deck_devices)
+            (out / f"{cell}.deck.spice").write_text(f"* devices that the kit's LVS deck extracts beyond {cell}.spice\n{lines}")
         print(f"{kit.name}: {cell}.spice and {cell}.gds written to {out}")
 
 

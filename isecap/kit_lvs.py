@@ -1,6 +1,7 @@
 import argparse
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -64,7 +65,7 @@ def element(kit, number, line):
     return f"{letter}{name[1:]} {' '.join(nets)} {model} {kept}".rstrip()
 
 
-def deck_netlist(kit, text):
+def deck_netlist(kit, text, extra=()):
     if not kit.lvs_devices:
         raise LvsError(f"kit {kit.name} has no KLayout LVS deck of its own")
     out = []
@@ -80,6 +81,7 @@ def deck_netlist(kit, text):
             if not open_subcircuit:
                 raise LvsError(f"line {number}: .ends without .subckt")
             open_subcircuit = False
+            out += list(extra)
             out.append(".ends")
         elif head.startswith("x") and open_subcircuit:
             written = element(kit, number, line)
@@ -116,6 +118,13 @@ def deck(kit):
     return path
 
 
+def extra_devices(path):
+    """Element lines of the devices that the layout drew beyond the schematic, from build."""
+    if not path.is_file():
+        raise LvsError(f"{path} is missing; the build writes it beside each cell")
+    return [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+
+
 def run(kit, layout, schematic, folder):
     layout, schematic, folder = pathlib.Path(layout), pathlib.Path(schematic), pathlib.Path(folder)
     python = os.environ.get("PYTHON_EXE")
@@ -124,9 +133,12 @@ def run(kit, layout, schematic, folder):
     for path in (layout, schematic):
         if not path.is_file():
             raise LvsError(f"{path} is missing")
-    folder.mkdir(parents=True, exist_ok=True)
+    # The deck's summary quotes earlier runs in its folder, so every run starts in an empty one.
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     netlist = folder / f"{layout.stem}.cir"
-    netlist.write_text(deck_netlist(kit, schematic.read_text()))
+    extra = extra_devices(schematic.with_name(f"{layout.stem}.deck.spice"))
+    netlist.write_text(deck_netlist(kit, schematic.read_text(), extra))
     command = [python, str(deck(kit)), f"--layout={layout}", f"--netlist={netlist}", f"--run_dir={folder}"]
     result = subprocess.run(command, capture_output=True, text=True)
     text = result.stdout + result.stderr

@@ -37,16 +37,36 @@ def capacitor_header(vdd=1.8, temp=27):
     return switches + factors + includes + f".temp {temp}\n.param vdd={vdd}\n"
 
 
-def run_bench(folder, bench, cells, header):
-    """Run a bench deck the way signoff composes it, and return its printed figures."""
-    lines = (BENCHES / bench).read_text().splitlines(keepends=True)
-    deck = lines[0] + header + cells + "".join(lines[1:])
-    path = pathlib.Path(folder) / "run.sp"
+def sg13g2_header(process="tt", vdd=1.2, temp=27, span=0.2):
+    """The MOS models of one process corner, as signoff loads them, and the kit's span."""
+    models = pathlib.Path(needs.variable("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    return (
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}\n"
+        f".temp {temp}\n.param vdd={vdd}\n.param span={span}\n"
+    )
+
+
+def run_deck(folder, deck, kit="sky130"):
+    """Run ngspice on a deck in folder; SG13G2 decks get the kit's .spiceinit beside them."""
+    folder = pathlib.Path(folder)
+    path = folder / "run.sp"
     path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if kit == "sg13g2":
+        init = pathlib.Path(needs.variable("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        (folder / ".spiceinit").write_text(init.read_text())
+        environment["PDK"] = "ihp-sg13g2"
     result = subprocess.run(
         [needs.tool("ngspice"), "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=300,
-        env=dict(os.environ, OMP_NUM_THREADS="1"),
+        env=environment,
     )
+    return result
+
+
+def run_bench(folder, bench, cells, header, kit="sky130"):
+    """Run a bench deck the way signoff composes it, and return its printed figures."""
+    lines = (BENCHES / bench).read_text().splitlines(keepends=True)
+    result = run_deck(folder, lines[0] + header + cells + "".join(lines[1:]), kit)
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)

@@ -62,6 +62,11 @@ def test_garbled_netlists_fail(change, words):
         deck_netlist(KIT, HDL21.replace(*change))
 
 
+def test_extra_devices_go_inside_the_subcircuit():
+    lines = deck_netlist(KIT, HDL21, ["D0 A NBULAY0 VSS isolbox a=96.76p p=39.4u"]).splitlines()
+    assert lines[-2:] == ["D0 A NBULAY0 VSS isolbox a=96.76p p=39.4u", ".ends"]
+
+
 def test_kit_without_a_deck_is_refused():
     with pytest.raises(LvsError, match="no KLayout LVS deck"):
         deck_netlist(kits.get("sky130"), HDL21)
@@ -83,34 +88,59 @@ def test_no_single_verdict_fails(text):
         verdict(text)
 
 
-# THE KIT'S DECK ON THE BUILT ARRAY
+# THE KIT'S DECK ON THE BUILT CELLS
 
-@pytest.fixture
-def built(tmp_path):
+def built(tmp_path, cell):
     needs.variable("PYTHON_EXE")
     needs.variable("PDK_ROOT")
     source = ROOT / "build/sg13g2"
-    if not (source / "cap_array.gds").is_file():
-        pytest.fail("build/sg13g2/cap_array.gds is missing; run make first", pytrace=False)
-    for name in ("cap_array.gds", "cap_array.spice"):
-        shutil.copy(source / name, tmp_path / name)
-    return tmp_path
+    for suffix in (".gds", ".spice", ".deck.spice"):
+        if not (source / f"{cell}{suffix}").is_file():
+            pytest.fail(f"build/sg13g2/{cell}{suffix} is missing; run make first", pytrace=False)
+        shutil.copy(source / f"{cell}{suffix}", tmp_path / f"{cell}{suffix}")
+    return tmp_path / f"{cell}.gds", tmp_path / f"{cell}.spice"
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
 
 
 @pytest.mark.kit("sg13g2")
-def test_deck_matches_the_array(built):
-    assert kit_lvs.run(KIT, built / "cap_array.gds", built / "cap_array.spice", built / "run")
+@pytest.mark.parametrize("cell", ["cap_array", "transmission_gate"])
+def test_deck_matches_the_built_cell(tmp_path, cell):
+    layout, schematic = built(tmp_path, cell)
+    assert kit_lvs.run(KIT, layout, schematic, tmp_path / "run")
 
 
 @pytest.mark.kit("sg13g2")
-def test_deck_sees_a_unit_of_another_size(built):
-    schematic = built / "cap_array.spice"
-    text = schematic.read_text()
-    schematic.write_text(text.replace("w='9.075u' l='9.075u'", "w='9.075u' l='9.5u'", 1))
-    assert not kit_lvs.run(KIT, built / "cap_array.gds", schematic, built / "run")
+def test_deck_sees_a_unit_of_another_size(tmp_path):
+    layout, schematic = built(tmp_path, "cap_array")
+    edit(schematic, "w='9.075u' l='9.075u'", "w='9.075u' l='9.5u'")
+    assert not kit_lvs.run(KIT, layout, schematic, tmp_path / "run")
 
 
 @pytest.mark.kit("sg13g2")
-def test_missing_layout_fails(built):
+def test_deck_sees_a_dummy_on_the_wrong_clock(tmp_path):
+    layout, schematic = built(tmp_path, "transmission_gate")
+    edit(schematic, "xdn0\n+ B CKB B NBODY", "xdn0\n+ B CK B NBODY")
+    assert not kit_lvs.run(KIT, layout, schematic, tmp_path / "run")
+
+
+@pytest.mark.kit("sg13g2")
+def test_deck_needs_the_isolbox_the_layout_drew(tmp_path):
+    layout, schematic = built(tmp_path, "transmission_gate")
+    deck = schematic.with_name("transmission_gate.deck.spice")
+    deck.write_text("* no device\n")
+    assert not kit_lvs.run(KIT, layout, schematic, tmp_path / "run")
+    deck.unlink()
+    with pytest.raises(LvsError, match="deck.spice is missing"):
+        kit_lvs.run(KIT, layout, schematic, tmp_path / "run")
+
+
+@pytest.mark.kit("sg13g2")
+def test_missing_layout_fails(tmp_path):
+    _, schematic = built(tmp_path, "cap_array")
     with pytest.raises(LvsError, match="missing"):
-        kit_lvs.run(KIT, built / "nothing.gds", built / "cap_array.spice", built / "run")
+        kit_lvs.run(KIT, tmp_path / "nothing.gds", schematic, tmp_path / "run")

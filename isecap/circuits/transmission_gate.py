@@ -61,10 +61,14 @@ def validate(params):
                 )
 
 
-# Sized with benches/switch.sp for at most 10 kohm at every level of VCOM +-0.3 V at ss, 1.62 V and 0 C,
-# with the NMOS body at VCOM - 0.3 V and the PMOS body at VCOM + 0.3 V (studies/switch_body), and for
-# at most 10 pA out of a held B at ff and 85 C. Two fingers put B on the shared inner diffusion.
-DEFAULT = TransmissionGateParams(wn=4, wp=5.5, l=0.15, fingers=2, dummies="B", body="wells")
+# Sized with benches/switch.sp for at most 10 kohm at every level of VCOM +-span at ss with the lowest
+# supply and 0 C, with the NMOS body at VCOM - span and the PMOS body at VCOM + span (studies/switch_body
+# on SKY130), and for at most 10 pA out of a held B at ff and 85 C. Two fingers put B on the shared
+# inner diffusion.
+DEFAULTS = {
+    "sky130": TransmissionGateParams(wn=4, wp=5.5, l=0.15, fingers=2, dummies="B", body="wells"),
+    "sg13g2": TransmissionGateParams(wn=2, wp=3, l=0.13, fingers=2, dummies="B", body="wells"),
+}
 
 
 def body_nets(params):
@@ -78,8 +82,10 @@ def ports(params):
     return ("A", "B", "CK", "CKB", "VDD", "VSS")
 
 
-def coerce(params):
-    return common.coerce("transmission gate", TransmissionGateParams, DEFAULT, params)
+def coerce(kit, params):
+    if kit.name not in DEFAULTS:
+        raise ValueError(f"no transmission gate generator for kit {kit.name} yet")
+    return common.coerce("transmission gate", TransmissionGateParams, DEFAULTS[kit.name], params)
 
 
 def check_kit(kit, params):
@@ -123,7 +129,7 @@ def devices(params):
 
 def module(kit_name, params=None):
     kit = kits.get(kit_name)
-    params = coerce(params)
+    params = coerce(kit, params)
     check_kit(kit, params)
     return build_module(kit, "transmission_gate", ports(params), devices(params))
 

@@ -68,6 +68,19 @@ KIT = Kit(
     lvs_deck="libs.tech/klayout/tech/lvs/run_lvs.py",
     lvs_devices={"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "cap_cmim": "C", "isolbox": "D"},
     rules={
+        # devices, taps and wells
+        "mos.gate_width_min": 150,  # Act.a, the PCell's smallest w
+        "mos.length_min": 130,  # Gat.a1, Gat.a2
+        "cont.size": 160,  # Cnt.a
+        "cont.space": 180,  # Cnt.b
+        "cont.activ_enclosure": 70,  # Cnt.c
+        "cont.gatpoly_enclosure": 70,  # Cnt.d
+        "gatpoly.endcap": 180,  # Gat.c, as the PCells draw it
+        "psd.activ_enclosure": 30,  # pSD.c1
+        "nwell.space": 620,  # NW.b, same net
+        "nwell.ntap_enclosure": 240,  # NW.e
+        "nwell.ptap_space": 240,  # NW.f
+        "nbulay.isolated_activ_enclosure": 1240,  # nmosi.b
         # MiM capacitor
         "mim.width": 1140,  # MIM.a
         "mim.space": 600,  # MIM.b

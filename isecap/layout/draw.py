@@ -18,6 +18,7 @@ class Painter:
         self.layout = layout
         self.cell = cell
         self._indexes = {}
+        self.deck_devices = []  # element lines that the kit's own LVS deck extracts beyond the schematic
 
     @classmethod
     def new(cls, kit, name):

@@ -109,7 +109,7 @@ def draw(painter, rows, ports, supply="VDD", ground="VSS"):
         for row in group:
             outline = mos.outline(row.kind, row.width, row.length, row.fingers)
             bottom = y - outline.y2  # diffusion origin, so that the outline top sits at y
-            device = mos.draw(painter, row.kind, row.width, row.length, row.fingers, x0, bottom, "bottom")
+            device = mos.mos(painter, row.kind, row.width, row.length, row.fingers, x0, bottom, "bottom")
             placed.append((row, device))
             outlines.append(device.outline)
             y = bottom + outline.y1 - ROW_GAP

@@ -1,141 +1,143 @@
-import klayout.db as kdb
-
 from isecap import kits
 from isecap.circuits.transmission_gate import body_nets, check_kit, coerce
-from isecap.layout import guard_ring
-from isecap.layout.devices import sky130 as mos
-from isecap.layout.draw import Painter
-from isecap.layout.devices.sky130 import Box
+from isecap.layout import devices
+from isecap.layout.draw import Box, Painter, bounding
 
-MARGIN = guard_ring.MARGIN
+NETS = ("A", "B", "CK", "CKB")  # trunks, left to right
 
 
 def draw(kit_name, params=None):
     kit = kits.get(kit_name)
-    params = coerce(params)
+    params = coerce(kit, params)
     check_kit(kit, params)
+    device = devices.for_kit(kit)
     painter = Painter.new(kit, "transmission_gate")
-    vias = mos.Vias(painter)
-    met2_space = kit.rule("met2.space")
+    metal1, metal2, metal3 = device.METALS
+    wire, space, grid = device.WIRE, device.WIRE_SPACE, kit.grid_nm
 
     wn, wp, length, fingers = params.wn_nm, params.wp_nm, params.l_nm, params.fingers
     node = params.dummies
     wells = params.body == "wells"
     nbody, pbody = body_nets(params)
-    span = mos.diff_length(length, fingers)
-    dummy_left = span + mos.DIFF_SPACE
+    for name, width in (("wn", wn), ("wp", wp)):
+        if width // 2 < wire + space:
+            raise ValueError(f"{name} = {width / 1000} um leaves no room for the A and B straps across it")
 
-    # NMOS AND ITS RING
-    # The switch and its dummy sit in a p+ ring on the NMOS body, open on top where the
-    # source and drain columns climb to the PMOS.
-    nmos = mos.draw(painter, "n", wn, length, fingers, 0, 0, "bottom")
+    # FLOORPLAN
+    # The NMOS switch has its gate bar below and its dummy, top-aligned to its right, above,
+    # so that the A strap passes under the dummy to the trunks. The PMOS group above is the
+    # mirror image. metal3 trunks right of the devices carry A, B, CK and CKB between the
+    # groups, and each group sits in a closed ring of its body.
+    shapes = {
+        "nmos": device.outline("n", wn, length, fingers, "bottom"),
+        "pmos": device.outline("p", wp, length, fingers, "top"),
+    }
+    dummy_x = 0
+    if node:
+        offset = device.outline("n", wn // 2, length, fingers, "top").x1
+        dummy_x = shapes["nmos"].x2 + device.DEVICE_SPACE - offset
+        dummy_x += -dummy_x % grid
+        shapes["nmos_dummy"] = device.outline("n", wn // 2, length, fingers, "top").shift(dummy_x, wn - wn // 2)
+        shapes["pmos_dummy"] = device.outline("p", wp // 2, length, fingers, "bottom").shift(dummy_x, 0)
+    trunk = {}
+    x = max(box.x2 for box in shapes.values()) + space
+    x += -x % grid
+    for net in NETS:
+        trunk[net] = x + wire // 2
+        x += wire + space
+    left = min(box.x1 for box in shapes.values())
+    margin = device.ring_margin()
+
+    # NMOS GROUP, RING AND ISOLATION
+    nmos = device.mos(painter, "n", wn, length, fingers, 0, 0, "bottom")
     n_devices = [nmos]
     if node:
-        nmos_dummy = mos.draw(painter, "n", wn // 2, length, fingers, dummy_left, wn - wn // 2, "bottom")
+        nmos_dummy = device.mos(painter, "n", wn // 2, length, fingers, dummy_x, wn - wn // 2, "top")
+        device.fill_implants(painter, nmos, nmos_dummy)
         n_devices.append(nmos_dummy)
-    n_extent = mos.bounding(device.outline for device in n_devices)
-    n_ring = guard_ring.place(painter, "p", n_extent.grow(MARGIN), open_sides=("top",))
-    painter.label("met1.label", nbody, *n_ring.sides[0].centre())
+    n_extent = bounding(item.outline for item in n_devices)
+    n_opening = Box(left, n_extent.y1, x - space, n_extent.y2).grow(margin)
+    n_ring = device.ring(painter, "p", n_opening)
+    ring_width = n_ring.tap.y2 - n_opening.y2
+    painter.label(f"{metal1}.label", nbody, *n_ring.sides[0].centre())
+    if wells:
+        isolation = device.isolate(painter, n_ring, nbody)
+        p_tap_bottom = isolation.y2 + device.n_ring_gap("isolation")
+    else:
+        p_tap_bottom = n_ring.tap.y2 + device.n_ring_gap("p_ring")
 
-    # PMOS AND ITS RING
-    # The n+ ring sits one ring gap above the p+ ring, open below for the same columns.
-    p_opening_bottom = n_ring.tap.y2 + guard_ring.gap("p", "n") + guard_ring.WIDTH
-    outline = mos.outline("p", wp, length, fingers, "top")
-    p_bottom = p_opening_bottom + MARGIN - outline.y1
-    pmos = mos.draw(painter, "p", wp, length, fingers, 0, p_bottom, "top")
+    # PMOS GROUP AND RING
+    p_bottom = p_tap_bottom + ring_width
+    reach = -min(box.y1 for name, box in shapes.items() if name.startswith("pmos"))
+    p_y = p_bottom + margin + reach
+    p_y += -p_y % grid
+    pmos = device.mos(painter, "p", wp, length, fingers, 0, p_y, "top")
     p_devices = [pmos]
     if node:
-        pmos_dummy = mos.draw(painter, "p", wp // 2, length, fingers, dummy_left, p_bottom, "top")
+        pmos_dummy = device.mos(painter, "p", wp // 2, length, fingers, dummy_x, p_y, "bottom")
+        device.fill_implants(painter, pmos, pmos_dummy)
         p_devices.append(pmos_dummy)
-    p_extent = mos.bounding(device.outline for device in p_devices)
-    p_opening = Box(p_extent.x1 - MARGIN, p_opening_bottom, p_extent.x2 + MARGIN, p_extent.y2 + MARGIN)
-    p_ring = guard_ring.place(painter, "n", p_opening, open_sides=("bottom",))
-    painter.rect("nwell", *p_ring.well.tuple())
-    painter.label("met1.label", pbody, *p_ring.sides[1].centre())
-
-    switch_columns = list(zip(nmos.columns, pmos.columns))
-    dummy_columns = []
-    if node:
-        dummy_columns = list(zip(nmos_dummy.columns, pmos_dummy.columns))
-
-        # Switch and dummy implants are closer than nsd.2 allows, so they are merged.
-        for switch, dummy, layer in ((nmos, nmos_dummy, "nsdm"), (pmos, pmos_dummy, "psdm")):
-            painter.rect(layer, switch.implant.x2, dummy.implant.y1, dummy.implant.x1, dummy.implant.y2)
+    p_extent = bounding(item.outline for item in p_devices)
+    p_opening = Box(n_opening.x1, p_bottom, n_opening.x2, p_extent.y2 + margin)
+    p_ring = device.ring(painter, "n", p_opening)
+    device.n_well(painter, p_ring)
+    painter.label(f"{metal1}.label", pbody, *p_ring.sides[1].centre())
+    if wells:
+        device.join_wells(painter, isolation, p_ring)
 
     # SOURCE AND DRAIN STRAPS
-    for lower, upper in switch_columns + dummy_columns:
-        painter.rect("met1", lower.x1, lower.y1, upper.x2, upper.y2)
-
-    n_top = nmos.diff.y2
-    middle = (n_top + pmos.diff.y1) // 2
-    middle -= middle % 5
-    levels = {"A": middle - met2_space // 2 - vias.wire, "B": middle + met2_space // 2}
-    members = {"A": [lower for lower, _ in switch_columns[0::2]], "B": [lower for lower, _ in switch_columns[1::2]]}
-    if node:
-        members[node] += [lower for lower, _ in dummy_columns]
+    # A and B cross the fingers on metal2 at a quarter and three quarters of each switch.
     straps = {}
-    for name, columns in members.items():
-        bottom = levels[name]
-        strap = Box(columns[0].x1 - vias.overhang, bottom, columns[-1].x2 + vias.overhang, bottom + vias.wire)
-        straps[name] = strap
-        painter.rect("met2", *strap.tuple())
-        for column in columns:
-            vias.place(column.x1 + vias.side, strap.y1 + vias.side, "v", "h")
-        painter.label("met2.label", name, *strap.centre())
-
-    # CLOCK ROUTING
-    # CK joins the NMOS switch to the PMOS dummy and CKB the PMOS switch to the NMOS dummy,
-    # so the two cross once: CK climbs on the left and over the top, CKB on the right.
-    # Both stay inside the rings.
+    levels = {
+        ("n", "A"): wn // 4,
+        ("n", "B"): wn - wn // 4,
+        ("p", "B"): p_y + wp // 4,
+        ("p", "A"): p_y + wp - wp // 4,
+    }
+    members = {
+        ("n", "A"): list(nmos.columns[0::2]),
+        ("n", "B"): list(nmos.columns[1::2]),
+        ("p", "A"): list(pmos.columns[0::2]),
+        ("p", "B"): list(pmos.columns[1::2]),
+    }
     if node:
-        side_route = min(strap.x1 for strap in straps.values()) - met2_space - vias.wire
-        side_route -= side_route % 5
-        bar = nmos.gate
-        painter.rect("met1", side_route - vias.overhang, bar.y1, bar.x1, bar.y2)
-        vias.place(side_route + vias.side, bar.y1 + vias.side, "h", "v")
+        members["n", node] += list(nmos_dummy.columns)
+        members["p", node] += list(pmos_dummy.columns)
+    for (kind, net), level in levels.items():
+        level -= level % grid
+        xs = [device.land(painter, column, level) for column in members[kind, net]]
+        straps[kind, net] = strap(painter, device, min(xs), level, trunk[net])
 
-        over_top = pmos.diff.y2 + mos.GATE_MET1_FAR + met2_space
-        stub_x = pmos_dummy.gate.centre()[0] - vias.wire // 2
-        stub_x -= stub_x % 5
-        stub_via_y = over_top + vias.side
-        painter.rect("met1", stub_x, pmos_dummy.gate.y1, stub_x + vias.wire, stub_via_y + vias.size + vias.end)
-        vias.place(stub_x + vias.side, stub_via_y, "v", "h")
-        top_wire = Box(side_route, over_top, stub_x + vias.wire + vias.overhang, over_top + vias.wire)
-        painter.rect("met2", *top_wire.tuple())
-        painter.rect("met2", side_route, bar.y1 - vias.overhang, side_route + vias.wire, top_wire.y2)
+    # GATE STRAPS
+    # CK drives the NMOS switch and the PMOS dummy, CKB the PMOS switch and the NMOS dummy.
+    gates = {("n", "CK"): nmos, ("p", "CKB"): pmos}
+    if node:
+        gates.update({("n", "CKB"): nmos_dummy, ("p", "CK"): pmos_dummy})
+    for key, item in gates.items():
+        x, level = device.gate_via(painter, item.gate)
+        straps[key + ("gate",)] = strap(painter, device, x, level, trunk[key[1]])
 
-        right_route = straps[node].x2 + met2_space
-        bar = pmos.gate
-        jumper_x = bar.x2 - vias.end - vias.size
-        vias.place(jumper_x, bar.y1 + vias.side, "h", "h")
-        painter.rect("met2", jumper_x - vias.end, bar.y1, right_route + vias.wire, bar.y2)
-        target = nmos_dummy.gate
-        painter.rect("met1", target.x2 - vias.side, target.y1, right_route + vias.wire + vias.overhang, target.y2)
-        vias.place(right_route + vias.side, target.y1 + vias.side, "h", "v")
-        painter.rect("met2", right_route, target.y1 - vias.overhang, right_route + vias.wire, bar.y2)
+    for net, x in trunk.items():
+        ends = [box for key, box in straps.items() if key[1] == net]
+        painter.rect(metal3, x - wire // 2, min(box.y1 for box in ends), x + wire // 2, max(box.y2 for box in ends))
 
-        routes = Box(side_route - vias.overhang, bar.y1, right_route + vias.wire + vias.overhang, top_wire.y2)
-        inside = Box(n_ring.opening.x1, n_ring.opening.y1, n_ring.opening.x2, p_ring.opening.y2)
-        if routes.union(inside) != inside:
-            raise ValueError("the clock routes of the transmission gate leave its rings")
-
-    painter.label("met1.label", "CK", *nmos.gate.centre())
-    painter.label("met1.label", "CKB", *pmos.gate.centre())
-
-    # ISOLATED P-WELL
-    # The n-well around the hole over the deep n-well joins the PMOS well.
-    outer = [n_ring.tap.grow(guard_ring.gap("p", "p")), p_ring.tap.grow(guard_ring.gap("n", "p"))]
-    if wells:
-        hole = n_ring.tap.grow(mos.NWELL_PTAP_SPACE)
-        reach = mos.DNWELL_NWELL_OUTSIDE + mos.DNWELL_NWELL_INSIDE
-        ring = hole.grow(reach).union(p_ring.well)
-        painter.polygons("nwell", kdb.Region(kdb.Box(*ring.tuple())) - kdb.Region(kdb.Box(*hole.tuple())))
-        painter.rect("dnwell", *ring.grow(-mos.DNWELL_NWELL_OUTSIDE).tuple())
-        outer.append(ring.grow(mos.NWELL_PTAP_SPACE))
+    for net in ("A", "B"):
+        painter.label(f"{metal2}.label", net, *straps["n", net].centre())
+    painter.label(f"{metal2}.label", "CK", *straps["n", "CK", "gate"].centre())
+    painter.label(f"{metal2}.label", "CKB", *straps["p", "CKB", "gate"].centre())
 
     # SUBSTRATE RING
     # With the bodies on the rails the p+ ring of the NMOS ties the substrate.
     if wells:
-        substrate = guard_ring.place(painter, "p", mos.bounding(outer))
-        painter.label("met1.label", "VSS", *substrate.sides[0].centre())
+        substrate = device.substrate_ring(painter, isolation, p_ring)
+        painter.label(f"{metal1}.label", "VSS", *substrate.sides[0].centre())
     return painter
+
+
+def strap(painter, device, left, level, trunk_x):
+    """A metal2 strap at level from left to a via2 on the trunk at trunk_x."""
+    metal2 = device.METALS[1]
+    box = Box(left - device.WIRE // 2, level - device.WIRE // 2, trunk_x + device.WIRE // 2, level - device.WIRE // 2 + device.WIRE)
+    painter.rect(metal2, *box.tuple())
+    device.via2(painter, trunk_x, level)
+    return box

@@ -1,11 +1,41 @@
 import os
 import pathlib
 import sys
+from dataclasses import dataclass
+from decimal import Decimal
 
 import klayout.db as kdb
 
+from isecap import kits
+from isecap.layout.draw import Box
+
+KIT = kits.get("sg13g2")
+GRID = KIT.grid_nm
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
+
+# RULES
+CONT = KIT.rule("cont.size")
+CONT_SPACE = KIT.rule("cont.space")
+CONT_ACTIV = KIT.rule("cont.activ_enclosure")
+CONT_POLY = KIT.rule("cont.gatpoly_enclosure")
+POLY_ENDCAP = KIT.rule("gatpoly.endcap")
+PSD_ENCLOSURE = KIT.rule("psd.activ_enclosure")
+NWELL_SPACE = KIT.rule("nwell.space")
+NWELL_NTAP = KIT.rule("nwell.ntap_enclosure")
+NWELL_PTAP = KIT.rule("nwell.ptap_space")
+VIA1 = KIT.rule("via1.size")
+VIA1_PAD = VIA1 + 2 * max(KIT.rule("via1.metal1_enclosure"), KIT.rule("via1.metal2_enclosure"))
+VIA2 = KIT.rule("via2.size")
+VIA2_PAD = VIA2 + 2 * max(KIT.rule("via2.metal2_enclosure"), KIT.rule("via2.metal3_enclosure"))
+
+# ISOLBOX PCELL
+# Its n-well ring is 1.05 um wide around the hole, its contacted metal1 ring runs 0.40 to
+# 0.68 um outside the hole, and its nBuLay reaches 0.65 um beyond the hole.
+ISOLBOX_WELL = 1050
+ISOLBOX_METAL = 400  # inner edge of its metal1 ring, from the hole
+ISOLBOX_NBULAY = 650
+ISOLBOX_SMALLEST = 3000  # each way, outer size
 
 
 class KitMissing(RuntimeError):
@@ -34,7 +64,7 @@ def load_library():
 
 
 def micrometres(nm):
-    return f"{nm / 1000:g}u"
+    return f"{Decimal(nm) / 1000}u"
 
 
 def place(painter, name, parameters, x, y):
@@ -54,3 +84,247 @@ def place(painter, name, parameters, x, y):
 def mim_unit(painter, x, y, side):
     """A cmim of side nm with its plate's lower left corner at (x, y)."""
     return place(painter, "cmim", {"w": micrometres(side), "l": micrometres(side)}, x, y)
+
+
+# MOS
+# The PCell draws the diffusion, the gates and a contacted metal1 strip on every source and
+# drain, sources first. The gates are joined here by a contacted poly bar beyond the endcap.
+GATE_BAR = CONT + 2 * CONT_POLY
+
+
+@dataclass(frozen=True)
+class Mos:
+    kind: str
+    width: int  # nm, each finger
+    length: int
+    fingers: int
+    diff: Box
+    gates: tuple
+    gate: Box  # metal1 over the gate bar
+    columns: tuple  # metal1 over each source and drain, left to right
+    body: Box
+    implant: Box  # pSD of a PMOS, None for an NMOS
+    well: Box  # n-well of a PMOS, None for an NMOS
+    outline: Box
+
+
+def boxes(cell, layer):
+    index = cell.layout().find_layer(*KIT.layer(layer))
+    if index is None:
+        return []
+    region = kdb.Region(cell.begin_shapes_rec(index)).merged()
+    return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.left, box.bottom))
+
+
+def to_box(box, x, y):
+    return Box(box.left + x, box.bottom + y, box.right + x, box.top + y)
+
+
+def mos(painter, kind, width, length, fingers, x=0, y=0, gate_side="bottom"):
+    """A PCell transistor with the lower left corner of its diffusion at (x, y), all in nm."""
+    if kind not in ("n", "p"):
+        raise ValueError(f"kind must be 'n' or 'p', not {kind!r}")
+    if gate_side not in ("bottom", "top"):
+        raise ValueError(f"gate_side must be 'bottom' or 'top', not {gate_side!r}")
+    name = {"n": "nmos", "p": "pmos"}[kind]  # the PCells of sg13_lv_nmos and sg13_lv_pmos
+    parameters = {"w": micrometres(width * fingers), "l": micrometres(length), "ng": str(fingers)}
+    load_library()
+    painter.layout.technology_name = TECHNOLOGY
+    variant = painter.layout.create_cell(name, LIBRARY, parameters)
+    if variant is None:
+        raise KitMissing(f"{LIBRARY} has no PCell {name}")
+
+    # The shapes are read from the PCell before it is flattened, relative to its diffusion.
+    diff = boxes(variant, "activ")
+    if len(diff) != 1:
+        raise KitMissing(f"the {name} PCell drew {len(diff)} active areas, not one")
+    origin = diff[0]
+    dx, dy = x - origin.left, y - origin.bottom
+    gates = tuple(to_box(box, dx, dy) for box in boxes(variant, "gatpoly"))
+    columns = tuple(to_box(box, dx, dy) for box in boxes(variant, "metal1"))
+    implant = well = None
+    if kind == "p":
+        implant = to_box(variant.bbox_per_layer(painter.index("psd")), dx, dy)
+        well = to_box(variant.bbox_per_layer(painter.index("nwell")), dx, dy)
+    if len(gates) != fingers or len(columns) != fingers + 1:
+        raise KitMissing(f"the {name} PCell drew {len(gates)} gates and {len(columns)} strips for {fingers} fingers")
+    instance = painter.cell.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(dx, dy)))
+    instance.flatten(-1)
+    diff = to_box(origin, dx, dy)
+
+    # GATE BAR
+    if gate_side == "bottom":
+        low = min(gate.y1 for gate in gates) - GATE_BAR
+    else:
+        low = max(gate.y2 for gate in gates)
+    middles = [(gate.x1 + gate.x2) // 2 // GRID * GRID for gate in gates]
+    bar = Box(middles[0] - GATE_BAR // 2, low, middles[-1] + GATE_BAR // 2, low + GATE_BAR)
+    painter.rect("gatpoly", *bar.tuple())
+    painter.rect("metal1", *bar.tuple())
+    for middle in middles:
+        painter.rect("cont", middle - CONT // 2, low + CONT_POLY, middle + CONT // 2, low + CONT_POLY + CONT)
+
+    outline = diff.union(bar)
+    for box in (implant, well):
+        outline = outline.union(box)
+    return Mos(kind, width, length, fingers, diff, gates, bar, columns, None, implant, well, outline)
+
+
+def outline(kind, width, length, fingers, gate_side="bottom"):
+    from isecap.layout.draw import Painter
+
+    scratch = Painter.new(KIT, "scratch")
+    return mos(scratch, kind, width, length, fingers, 0, 0, gate_side).outline
+
+
+# ROUTING
+METALS = ("metal1", "metal2", "metal3")
+WIRE = max(VIA1_PAD, VIA2_PAD, KIT.rule("metal2.width"), KIT.rule("metal3.width"))  # metal2 straps and metal3 trunks
+WIRE_SPACE = max(KIT.rule("metal2.space"), KIT.rule("metal3.space"))
+DEVICE_SPACE = 600  # outline to outline between a switch and its dummy, which keeps Gat.b and Act.b
+
+
+def square(x, y, size):
+    left, bottom = x - size // 2, y - size // 2
+    return left, bottom, left + size, bottom + size
+
+
+def land(painter, column, y):
+    """A via1 from a source or drain strip up to metal2 at height y; returns its centre x."""
+    x = (column.x1 + column.x2) // 2 // GRID * GRID
+    y = y // GRID * GRID
+    painter.rect("metal1", *square(x, y, VIA1_PAD))
+    painter.rect("via1", *square(x, y, VIA1))
+    painter.rect("metal2", *square(x, y, VIA1_PAD))
+    return x
+
+
+def gate_via(painter, bar):
+    """A via1 from the left end of a gate bar up to metal2; returns its centre."""
+    x = bar.x1 + VIA1_PAD // 2
+    y = (bar.y1 + bar.y2) // 2 // GRID * GRID
+    painter.rect("via1", *square(x, y, VIA1))
+    painter.rect("metal2", *square(x, y, VIA1_PAD))
+    return x, y
+
+
+def via2(painter, x, y):
+    painter.rect("via2", *square(x, y, VIA2))
+    for metal in METALS[1:]:
+        painter.rect(metal, *square(x, y, WIRE))
+
+
+def fill_implants(painter, left, right):
+    """Join the pSD of two PMOS side by side, which sit closer than pSD.b."""
+    if left.implant is None:
+        return
+    top = min(left.implant.y2, right.implant.y2)
+    bottom = max(left.implant.y1, right.implant.y1)
+    painter.rect("psd", left.implant.x2, bottom, right.implant.x1, top)
+
+
+# RINGS AND WELLS
+# Rings are drawn here, not with the ptap1 and ntap1 PCells, whose texts the kit's LVS
+# reads as tap devices.
+RING = CONT + 2 * CONT_ACTIV  # activ and metal1 of every side
+MARGIN = 250  # device outline to the ring opening; Act.b and pSD.d ask 210
+
+
+@dataclass(frozen=True)
+class Ring:
+    kind: str
+    opening: Box
+    tap: Box  # outer edge of the activ and metal1
+    well: Box  # n-well around an n+ ring, None for a p+ ring
+
+    @property
+    def sides(self):
+        tap, width = self.tap, RING
+        return (
+            Box(tap.x1, tap.y1, tap.x2, tap.y1 + width),
+            Box(tap.x1, tap.y2 - width, tap.x2, tap.y2),
+            Box(tap.x1, tap.y1, tap.x1 + width, tap.y2),
+            Box(tap.x2 - width, tap.y1, tap.x2, tap.y2),
+        )
+
+
+def ring_margin():
+    return MARGIN
+
+
+def contacts(painter, box):
+    pitch = CONT + CONT_SPACE
+    counts = [max(1, (length - 2 * CONT_ACTIV + CONT_SPACE) // pitch) for length in (box.width, box.height)]
+    spans = [count * pitch - CONT_SPACE for count in counts]
+    x0 = box.x1 + (box.width - spans[0]) // 2 // GRID * GRID
+    y0 = box.y1 + (box.height - spans[1]) // 2 // GRID * GRID
+    for column in range(counts[0]):
+        for row in range(counts[1]):
+            x, y = x0 + column * pitch, y0 + row * pitch
+            painter.rect("cont", x, y, x + CONT, y + CONT)
+
+
+def ring(painter, kind, opening):
+    """A closed tap ring around opening: p+ in the substrate or a p-well, or n+ for an n-well."""
+    if kind not in ("p", "n"):
+        raise ValueError(f"a ring is 'p' or 'n', not {kind!r}")
+    tap = opening.grow(RING)
+    shape = kdb.Region(kdb.Box(*tap.tuple())) - kdb.Region(kdb.Box(*opening.tuple()))
+    painter.polygons("activ", shape)
+    painter.polygons("metal1", shape)
+    if kind == "p":
+        implant = tap.grow(PSD_ENCLOSURE)
+        hole = opening.grow(-PSD_ENCLOSURE)
+        painter.polygons("psd", kdb.Region(kdb.Box(*implant.tuple())) - kdb.Region(kdb.Box(*hole.tuple())))
+
+    # Top and bottom take contacts end to end, the sides a cut space past them.
+    made = Ring(kind, opening, tap, tap.grow(NWELL_NTAP) if kind == "n" else None)
+    bottom, top, left, right = made.sides
+    contacts(painter, bottom)
+    contacts(painter, top)
+    for side in (left, right):
+        contacts(painter, Box(side.x1, opening.y1 + CONT_SPACE, side.x2, opening.y2 - CONT_SPACE))
+    return made
+
+
+def n_well(painter, ring):
+    painter.rect("nwell", *ring.well.tuple())
+    return ring.well
+
+
+def isolate(painter, ring, body):
+    """An isolbox around a p+ ring; returns the outer edge of its n-well.
+
+    The kit's LVS extracts the isolbox as a device with the isolated p-well, the nBuLay and
+    the substrate as terminals, and never joins its nBuLay to a net, so the netlist written
+    for that deck carries the device with the nBuLay on a net of its own."""
+    hole = ring.tap.grow(KIT.rule("nbulay.isolated_activ_enclosure") - ISOLBOX_NBULAY)
+    outer = hole.grow(ISOLBOX_WELL)
+    if min(outer.width, outer.height) < ISOLBOX_SMALLEST:
+        raise ValueError(f"an isolbox of {outer.width / 1000} x {outer.height / 1000} um is below its 3 um minimum")
+    place(painter, "isolbox", {"l": micrometres(outer.width), "w": micrometres(outer.height), "cont_ring": "O"}, hole.x1, hole.y1)
+    area = Decimal(outer.width * outer.height) / 10**6
+    perimeter = Decimal(2 * (outer.width + outer.height)) / 1000
+    index = len(painter.deck_devices)
+    painter.deck_devices.append(
+        f"D{index} {body} NBULAY{index} VSS isolbox a={area.normalize():f}p p={perimeter.normalize():f}u"
+    )
+    return outer
+
+
+def n_ring_gap(below):
+    """From the outer edge below (an isolbox or a p+ tap) to the tap of the n+ ring above."""
+    return (NWELL_SPACE if below == "isolation" else NWELL_PTAP) + NWELL_NTAP
+
+
+def join_wells(painter, isolation, n_ring):
+    """Strap the isolbox's contact ring to the n+ ring above, whose n-well sits apart from it.
+
+    Left floating, the isolbox well still passes lvs, and only drc (NW.b1, NBL.c, NBL.d)
+    sees the two wells on different nets."""
+    hole = isolation.grow(-ISOLBOX_WELL)
+    painter.rect("metal1", n_ring.tap.x1, hole.y2 + ISOLBOX_METAL, n_ring.tap.x1 + RING, n_ring.tap.y1 + RING)
+
+
+def substrate_ring(painter, isolation, n_ring):
+    return ring(painter, "p", isolation.union(n_ring.well).grow(NWELL_PTAP))

@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+import klayout.db as kdb
+
 from isecap import kits
 from isecap.layout.draw import Box, Painter, bounding, via_array
 
@@ -145,7 +147,7 @@ class _Frame:
         return box.shift(self.x, self.y)
 
 
-def draw(painter, kind, width, length, fingers, x=0, y=0, gate_side="bottom", tap=False, cell=None):
+def mos(painter, kind, width, length, fingers, x=0, y=0, gate_side="bottom", tap=False, cell=None):
     """Draw the device with the lower left corner of its diffusion at (x, y), all in nm."""
     check(kind, width, length, fingers)
     if gate_side not in ("bottom", "top"):
@@ -230,7 +232,7 @@ def draw(painter, kind, width, length, fingers, x=0, y=0, gate_side="bottom", ta
 def outline(kind, width, length, fingers, gate_side="bottom"):
     """Outline of a device whose diffusion starts at the origin, from a scratch drawing."""
     scratch = Painter.new(KIT, "scratch")
-    return draw(scratch, kind, width, length, fingers, 0, 0, gate_side).outline
+    return mos(scratch, kind, width, length, fingers, 0, 0, gate_side).outline
 
 
 # MIM UNIT
@@ -241,3 +243,92 @@ def mim_unit(painter, x, y, side):
     inset = rule("capm.via3_enclosure")
     via_array(painter, "via3", x + inset, y + inset, x + side - inset, y + side - inset, rule("via3.size"), rule("via3.space"))
     return Box(x, y, x + side, y + side)
+
+
+# ROUTING
+METALS = ("met1", "met2", "met3")
+VIA2 = KIT.rule("via2.size")
+VIA2_PAD = VIA2 + 2 * max(KIT.rule("via2.met2_enclosure"), KIT.rule("via2.met3_enclosure"))
+WIRE = max(VIA2_PAD, KIT.rule("met3.width"))  # metal2 straps and metal3 trunks
+WIRE_SPACE = max(KIT.rule("met2.space"), KIT.rule("met3.space"))
+DEVICE_SPACE = 300  # outline to outline between a switch and its dummy; difftap.3 with the implants
+
+
+def land(painter, column, y):
+    """A via1 from a source or drain column up to metal2 at height y; returns its centre x."""
+    vias = Vias(painter)
+    x = column.x1 + vias.side
+    bottom = (y - vias.size // 2) // KIT.grid_nm * KIT.grid_nm
+    vias.place(x, bottom, "v", "h")
+    return x + vias.size // 2
+
+
+def gate_via(painter, bar):
+    """A via1 from the left end of a gate bar up to metal2; returns its centre."""
+    vias = Vias(painter)
+    x = bar.x1 + vias.end
+    vias.place(x, bar.y1 + vias.side, "h", "h")
+    return x + vias.size // 2, bar.y1 + vias.side + vias.size // 2
+
+
+def via2(painter, x, y):
+    half = VIA2 // 2
+    painter.rect("via2", x - half, y - half, x - half + VIA2, y - half + VIA2)
+    pad = Box(x - WIRE // 2, y - WIRE // 2, x - WIRE // 2 + WIRE, y - WIRE // 2 + WIRE)
+    for metal in METALS[1:]:
+        painter.rect(metal, *pad.tuple())
+
+
+def fill_implants(painter, left, right):
+    """Join the implants of two devices of one kind side by side, which sit closer than nsd.2."""
+    layer = "nsdm" if left.kind == "n" else "psdm"
+    top = min(left.implant.y2, right.implant.y2)
+    bottom = max(left.implant.y1, right.implant.y1)
+    painter.rect(layer, left.implant.x2, bottom, right.implant.x1, top)
+
+
+# RINGS AND WELLS
+def ring_margin():
+    from isecap.layout import guard_ring
+
+    return guard_ring.MARGIN
+
+
+def ring(painter, kind, opening):
+    from isecap.layout import guard_ring
+
+    return guard_ring.place(painter, kind, opening)
+
+
+def n_well(painter, ring):
+    painter.rect("nwell", *ring.well.tuple())
+    return ring.well
+
+
+def isolate(painter, ring, body):
+    """An isolated p-well around a p+ ring: a deep n-well under an n-well ring. Returns the ring's outer edge."""
+    hole = ring.tap.grow(NWELL_PTAP_SPACE)
+    outer = hole.grow(DNWELL_NWELL_OUTSIDE + DNWELL_NWELL_INSIDE)
+    painter.polygons("nwell", kdb.Region(kdb.Box(*outer.tuple())) - kdb.Region(kdb.Box(*hole.tuple())))
+    painter.rect("dnwell", *outer.grow(-DNWELL_NWELL_OUTSIDE).tuple())
+    return outer
+
+
+def n_ring_gap(below):
+    """From the outer edge below (an isolation well or a p+ tap) to the tap of the n+ ring above.
+
+    The PMOS well overlaps the n-well ring of the isolation, so the two wells are one."""
+    from isecap.layout import guard_ring
+
+    return 0 if below == "isolation" else guard_ring.gap("p", "n")
+
+
+def join_wells(painter, isolation, n_ring):
+    """Nothing to draw: the PMOS well overlaps the n-well ring of the isolation."""
+
+
+def substrate_ring(painter, isolation, n_ring):
+    from isecap.layout import guard_ring
+
+    opening = isolation.grow(NWELL_PTAP_SPACE).union(n_ring.tap.grow(guard_ring.gap("n", "p")))
+    return guard_ring.place(painter, "p", opening)
