@@ -1,7 +1,7 @@
 cap_array
 =========
 
-The array holds the three capacitors of the integrator as groups of equal MiM units: C1 and C2 of 8 units and C3 of 24, 125 fF each (a drawn side of 7.755 um on SKY130, 124.98 fF at tt in the kit's model). The 40 units fill a 5 x 8 core, and every group is placed with point symmetry about the centre of the array, so that its centroid sits exactly there. A ring of 30 dummy units surrounds the core, with both plates of each dummy on VSS.
+The array holds the three capacitors of the integrator as groups of equal MiM units: C1 and C2 of 8 units and C3 of 24, 125 fF each (a drawn side of 7.755 um on SKY130, 124.98 fF at tt in the kit's model, and 9.075 um on SG13G2, 124.99 fF). The 40 units fill a 5 x 8 core, and every group is placed with point symmetry about the centre of the array, so that its centroid sits exactly there. A ring of 30 dummy units surrounds the core, with both plates of each dummy on VSS.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +171,67 @@ The row ``cap_loop_ratio_mismatch`` of ``signoff/primitives_sky130.toml`` draws 
      - 0.190 %
 
 The worst sample and the sigma were read from the 40 run logs of each corner under ``build/signoff/primitives_sky130/spec/ratio``, and the bounds from ``spec/values.csv`` of the same run.
+
+SG13G2
+------
+
+The same generator draws the array on SG13G2, where the MiM sits two levels higher. The layers are taken from the kit's stack around the plate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - SKY130
+     - SG13G2
+   * - bottom-plate tracks and shields
+     - met1
+     - Metal3
+   * - roof
+     - met2
+     - Metal4
+   * - bottom plate and its buses
+     - met3
+     - Metal5
+   * - plate and plate via
+     - capm, via3
+     - MIM, Vmim (the kit's cmim PCell)
+   * - cut that joins the plates of a dummy
+     - via3
+     - TopVia1
+   * - top plate and its buses
+     - met4
+     - TopMetal1
+   * - top-plate tracks
+     - met5
+     - TopMetal2
+
+The unit is sized from the cap_cmim model, whose capacitance is 1.5 fF/um2 of area plus 0.04 fF/um of perimeter at tt. A side of 9.075 um gives 123.53 fF of area and 1.45 fF of perimeter, 124.99 fF in all. A side taken from the area term alone (9.13 um) would give 126.5 fF, 1.2 % more. The pitch is 12.76 um along a row, set by the strip that holds the TopVia1 of a dummy inside 0.42 um of TopMetal1 and by the 1.64 um space of TopMetal1 between the top plates, and 12 um along a column, set by three TopMetal2 tracks of 2 um at a 4 um pitch. The array measures 11841 um2.
+
+In the signoff run of .ci/run on commit 90c179e, on the extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+   * - cap_ratio
+     - 0.0013 %
+     - 0.0012 %
+     - 0.0014 %
+   * - cap_loop_ratio
+     - +0.067 %
+     - +0.061 %
+     - +0.074 %
+   * - cap_g_coupling
+     - 0.078 fF
+     - 0.078 fF
+     - 0.078 fF
+   * - cap_step_error
+     - +0.178 %
+     - +0.164 %
+     - +0.195 %
+
+The unit at tt reads 126.36 fF in the ratio bench, 1.1 % above the model, because the top-plate cover of each unit also lies over its own bottom-plate strip. The plate-to-plate capacitance of C1 and C3 is compared with this hand calculation in ``tests/test_sg13g2_cap_array.py`` at tt and ss.
+

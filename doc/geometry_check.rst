@@ -23,7 +23,7 @@ The offset of each centroid is printed as an exact fraction of database units an
 Guard rings
 -----------
 
-Each merged p+ or n+ tap is a ring. It must enclose exactly one opening, so a cut of one grid step is a miss. A closed ring must be rectangular and must hold at least one contact on each of its four sides, counted between the corners. Every NMOS gate must lie inside a closed p+ ring and every PMOS gate inside a closed n+ ring. A gate is an NMOS outside the n-well and a PMOS inside it.
+Each merged p+ or n+ tap is a ring. On SG13G2, which has no tap layer, a tap is an active area that no gate crosses, and it is n+ wherever pSD is not drawn. It must enclose exactly one opening, so a cut of one grid step is a miss. A closed ring must be rectangular and must hold at least one contact on each of its four sides, counted between the corners. Every NMOS gate must lie inside a closed p+ ring and every PMOS gate inside a closed n+ ring. A gate is an NMOS outside the n-well and a PMOS inside it.
 
 The contact count on each side is printed, but only a side with no contact at all is a miss. A side thinned to a single contact passes.
 
@@ -35,7 +35,7 @@ The MOS devices are extracted with klayout.db, and every device whose source and
 Results
 -------
 
-The figures below are from ``make geometry`` in ``.ci/run`` on a clean clone of 4797cca. No cell has a miss.
+The figures below are from ``make geometry`` in ``.ci/run`` on a clean clone of 4797cca, and for transmission_gate on both kits and cap_array on SG13G2 on a clean clone of 90c179e. No cell has a miss.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The figures below are from ``make geometry`` in ``.ci/run`` on a clean clone of 
    * - transmission_gate
      - none
      - none
-     - p+ on NBODY (12, 12, 16, 16), p+ on VSS (24, 24, 48, 48), n+ on PBODY (12, 12, 21, 21)
+     - p+ on NBODY (21, 21, 17, 17), p+ on VSS (33, 33, 54, 54), n+ on PBODY (21, 21, 22, 22)
      - 0 of 4 NMOS, 0 of 4 PMOS
      - 4, source and drain on B
    * - cascode_inverter
@@ -76,10 +76,22 @@ The figures below are from ``make geometry`` in ``.ci/run`` on a clean clone of 
      - p+ on VSS (18, 18, 60, 60), n+ on VDD (28, 28, 62, 62)
      - 0 of 6 NMOS, 0 of 13 PMOS
      - none
+   * - cap_array, SG13G2
+     - 30 of 30 on the ring of the 5 x 8 core, pitch 12.76 x 12 um
+     - C1 (8), C2 (8), C3 (24) at offset 0
+     - none
+     - none
+     - none
+   * - transmission_gate, SG13G2
+     - none
+     - none
+     - p+ on NBODY (20, 20, 9, 9), p+ on VSS (33, 33, 40, 40), n+ on PBODY for the isolbox (26, 26, 17, 17), n+ on PBODY (20, 20, 12, 12)
+     - 0 of 4 NMOS, 0 of 4 PMOS
+     - 4, source and drain on B
 
 Limits of the check
 -------------------
 
 - Only rectangular rings are read. Any other shape is a miss, not a pass.
-- SG13G2 has no interconnect, front-end or MiM layers in its kit file yet, so the check refuses its cells until they are described there.
-- The fault dummy_ring_removed in ``signoff/primitives_sky130.toml`` leaves every dummy out of cap_array, and ``make geometry`` must report 0 of 30 dummies.
+- A gate counts as guarded by any closed ring of its kind, not only by the ring on its body net. A cut in the NBODY ring of transmission_gate is reported as an open ring, but its NMOS gates still sit inside the closed substrate ring on VSS and are not reported (``tests/test_sg13g2_geometry.py``).
+- The fault dummy_ring_removed in both primitives configurations leaves every dummy out of cap_array, and ``make geometry`` must report 0 of 30 dummies.

@@ -52,7 +52,7 @@ The cell ``guard_ring`` built for sign-off holds two concentric rings around a 1
 Rings in the device cells
 -------------------------
 
-- transmission_gate: a p+ ring on NBODY around the NMOS switch and dummy, inside the isolated p-well, and an n+ ring on PBODY around the PMOS pair. Both are open where the source and drain columns cross from the NMOS to the PMOS (top of the p+ ring, bottom of the n+ ring). A p+ ring on VSS surrounds the whole cell. With ``body="rails"`` the inner rings are on VSS and VDD and the outer ring is left out.
+- transmission_gate: a p+ ring on NBODY around the NMOS switch and dummy, inside the isolated p-well, and an n+ ring on PBODY around the PMOS pair. Both are closed, and the trunks that join the two groups cross them on met3. A p+ ring on VSS surrounds the whole cell. With ``body="rails"`` the inner rings are on VSS and VDD and the outer ring is left out.
 - cascode_inverter and bias_mirror: an n+ ring on VDD around the PMOS rows, filled with n-well, and a p+ ring on VSS around the NMOS rows. Each ring reaches its met3 trunk by a met1 stub from the left ends of its top and bottom sides.
 
 Every device outline keeps 0.525 um to the tap of its ring. The rings cost area:

@@ -92,3 +92,8 @@ def test_a_bundle_too_wide_for_a_unit_is_refused():
     params = CapArrayParams(groups=(("C1", 8), ("C2", 8), ("C3", 12), ("C4", 12)))
     with pytest.raises(cap_array.LayoutError):
         cap_array.frame(kits.get("sky130"), params)
+
+
+def test_a_unit_below_the_mim_width_is_refused():
+    with pytest.raises(cap_array.LayoutError, match="below the 1.0 um capm width of sky130"):
+        cap_array.frame(kits.get("sky130"), CapArrayParams(unit_ff=1.0))

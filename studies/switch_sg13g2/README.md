@@ -16,8 +16,8 @@ The results of the last run are in `results.txt`:
 | 4, 6 | 0.5 | B | 1.42 kΩ, +150 mV | 932.4 pA, −200 mV |
 | 2, 3 | 0.13 | none | 5.13 kΩ, +10 mV | 29.2 pA, −200 mV |
 
-No band opens at VCOM = 0.6 V: at every size the on-resistance at ss peaks within a few ten mV of VCOM at L = 0.13 um and moves up only at longer gates, which have the lower threshold of this process.
+No dead band opens near VCOM, which is 0.54 V at ss. At L = 0.13 um the on-resistance peaks within 20 mV of VCOM, and the peak moves up only at longer gates, which conduct better here (2.68 kΩ at 0.2 um against 5.13 kΩ at 0.13 um for the same widths).
 
-The leakage grows with the gate area, in proportion to W and to L, and not with the junctions alone. The dummies, which are on while the gate holds, carry more than half of it (72.9 pA with them, 29.2 pA without at 2 and 3 um). So a held node of the SG13G2 gate cannot reach the 10 pA that the SKY130 cell keeps: the smallest gate that stays under 10 kΩ at ss already leaks about 35 pA. We took wn = 2 um and wp = 3 um at L = 0.13 um, which keeps twice the margin on the on-resistance at 72.9 pA. The droop of the held charge on SG13G2 is to be judged with the integrator.
+The leakage grows with the gate area, with W and with L, and not with the junctions alone. The dummies, which are on while the gate holds, carry more than half of it (72.9 pA with them, 29.2 pA without at 2 and 3 um). So a held node of the SG13G2 gate cannot reach the 10 pA that the SKY130 cell keeps: the smallest gate that stays under 10 kΩ at ss already leaks about 35 pA. We took wn = 2 um and wp = 3 um at L = 0.13 um, which keeps twice the margin on the on-resistance at 72.9 pA. The droop of the held charge on SG13G2 is to be judged with the integrator.
 
 Run with `.venv/sg13g2/bin/python studies/switch_sg13g2/run.py` from the project's root, with PDK_ROOT set.
