@@ -151,3 +151,28 @@ def test_switch_bench_against_an_operating_point(tmp_path, schematic):
     peak = on_resistance(tmp_path / "peak", schematic, figures["ron_max_offset_mv"] / 1000) / 1000
     assert figures["ron_mid_kohm"] == pytest.approx(middle, rel=0.03)
     assert figures["ron_max_kohm"] == pytest.approx(peak, rel=0.03)
+
+
+# VARIANTS AGAINST THE KIT'S LVS
+# signoff builds only the default gate, so the variants of the floorplan meet the kit's deck here.
+
+@pytest.mark.parametrize(
+    "params",
+    [
+        {"fingers": 2, "dummies": "A", "body": "wells"},
+        {"fingers": 3, "dummies": "B", "body": "rails"},
+        {"fingers": 1, "dummies": None, "body": "wells"},
+    ],
+    ids=["dummies_on_a", "rails", "bare"],
+)
+def test_variants_match_the_kit_deck(tmp_path, params):
+    from isecap import kit_lvs
+
+    needs.variable("PYTHON_EXE")
+    params = {"wn": 2, "wp": 3, "l": 0.13, **params}
+    painter = transmission_gate.draw("sg13g2", params)
+    painter.write(tmp_path / "transmission_gate.gds")
+    (tmp_path / "transmission_gate.spice").write_text(circuit.netlist("sg13g2", params))
+    (tmp_path / "transmission_gate.deck.spice").write_text("".join(f"{line}\n" for line in painter.deck_devices))
+    kit = kits.get("sg13g2")
+    assert kit_lvs.run(kit, tmp_path / "transmission_gate.gds", tmp_path / "transmission_gate.spice", tmp_path / "run")

@@ -137,3 +137,13 @@ def bounding(boxes):
     for box in boxes[1:]:
         result = result.union(box)
     return result
+
+
+def ring_sides(tap, width):
+    """The four sides of a ring of width inside the box tap: bottom, top, left and right."""
+    return (
+        Box(tap.x1, tap.y1, tap.x2, tap.y1 + width),
+        Box(tap.x1, tap.y2 - width, tap.x2, tap.y2),
+        Box(tap.x1, tap.y1, tap.x1 + width, tap.y2),
+        Box(tap.x2 - width, tap.y1, tap.x2, tap.y2),
+    )

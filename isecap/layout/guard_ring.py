@@ -5,8 +5,7 @@ import klayout.db as kdb
 from isecap import kits
 from isecap.circuits.guard_ring import check_kit, coerce
 from isecap.layout.devices import sky130 as mos
-from isecap.layout.draw import Painter, via_array
-from isecap.layout.devices.sky130 import Box
+from isecap.layout.draw import Box, Painter, ring_sides, via_array
 
 KIT = kits.get("sky130")
 GRID = KIT.grid_nm
@@ -44,13 +43,7 @@ class Ring:
     @property
     def sides(self):
         """The four sides of the tap: bottom, top, left and right."""
-        tap, width = self.tap, WIDTH
-        return (
-            Box(tap.x1, tap.y1, tap.x2, tap.y1 + width),
-            Box(tap.x1, tap.y2 - width, tap.x2, tap.y2),
-            Box(tap.x1, tap.y1, tap.x1 + width, tap.y2),
-            Box(tap.x2 - width, tap.y1, tap.x2, tap.y2),
-        )
+        return ring_sides(self.tap, WIDTH)
 
 
 def check_kind(kind):

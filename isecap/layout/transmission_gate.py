@@ -25,7 +25,7 @@ def draw(kit_name, params=None):
 
     # FLOORPLAN
     # The NMOS switch has its gate bar below and its dummy, top-aligned to its right, above,
-    # so that the A strap passes under the dummy to the trunks. The PMOS group above is the
+    # so that the strap of the node without dummies passes under the dummy to the trunks. The PMOS group above is the
     # mirror image. metal3 trunks right of the devices carry A, B, CK and CKB between the
     # groups, and each group sits in a closed ring of its body.
     shapes = {
@@ -45,6 +45,7 @@ def draw(kit_name, params=None):
     for net in NETS:
         trunk[net] = x + wire // 2
         x += wire + space
+    trunk_right = x - space
     left = min(box.x1 for box in shapes.values())
     margin = device.ring_margin()
 
@@ -56,7 +57,7 @@ def draw(kit_name, params=None):
         device.fill_implants(painter, nmos, nmos_dummy)
         n_devices.append(nmos_dummy)
     n_extent = bounding(item.outline for item in n_devices)
-    n_opening = Box(left, n_extent.y1, x - space, n_extent.y2).grow(margin)
+    n_opening = Box(left, n_extent.y1, trunk_right, n_extent.y2).grow(margin)
     n_ring = device.ring(painter, "p", n_opening)
     ring_width = n_ring.tap.y2 - n_opening.y2
     painter.label(f"{metal1}.label", nbody, *n_ring.sides[0].centre())
@@ -86,13 +87,16 @@ def draw(kit_name, params=None):
         device.join_wells(painter, isolation, p_ring)
 
     # SOURCE AND DRAIN STRAPS
-    # A and B cross the fingers on metal2 at a quarter and three quarters of each switch.
+    # A and B cross the fingers on metal2 at a quarter and three quarters of each switch. The
+    # node of the dummies takes the level that runs over them, the other node passes by.
     straps = {}
+    inner = node or "B"
+    outer = "A" if inner == "B" else "B"
     levels = {
-        ("n", "A"): wn // 4,
-        ("n", "B"): wn - wn // 4,
-        ("p", "B"): p_y + wp // 4,
-        ("p", "A"): p_y + wp - wp // 4,
+        ("n", outer): wn // 4,
+        ("n", inner): wn - wn // 4,
+        ("p", inner): p_y + wp // 4,
+        ("p", outer): p_y + wp - wp // 4,
     }
     members = {
         ("n", "A"): list(nmos.columns[0::2]),
@@ -117,8 +121,14 @@ def draw(kit_name, params=None):
         x, level = device.gate_via(painter, item.gate)
         straps[key + ("gate",)] = strap(painter, device, x, level, trunk[key[1]])
 
+    # TRUNKS
+    # A clock that drives one group alone (no dummies) needs no trunk.
     for net, x in trunk.items():
         ends = [box for key, box in straps.items() if key[1] == net]
+        if len({key[0] for key in straps if key[1] == net}) < 2:
+            continue
+        for box in ends:
+            device.via2(painter, x, (box.y1 + box.y2) // 2)
         painter.rect(metal3, x - wire // 2, min(box.y1 for box in ends), x + wire // 2, max(box.y2 for box in ends))
 
     for net in ("A", "B"):
@@ -135,9 +145,8 @@ def draw(kit_name, params=None):
 
 
 def strap(painter, device, left, level, trunk_x):
-    """A metal2 strap at level from left to a via2 on the trunk at trunk_x."""
-    metal2 = device.METALS[1]
-    box = Box(left - device.WIRE // 2, level - device.WIRE // 2, trunk_x + device.WIRE // 2, level - device.WIRE // 2 + device.WIRE)
-    painter.rect(metal2, *box.tuple())
-    device.via2(painter, trunk_x, level)
+    """A metal2 strap at level from left to the trunk at trunk_x."""
+    half = device.WIRE // 2
+    box = Box(left - half, level - half, trunk_x + half, level - half + device.WIRE)
+    painter.rect(device.METALS[1], *box.tuple())
     return box

@@ -7,7 +7,7 @@ from decimal import Decimal
 import klayout.db as kdb
 
 from isecap import kits
-from isecap.layout.draw import Box
+from isecap.layout.draw import Box, ring_sides, via_array
 
 KIT = kits.get("sg13g2")
 GRID = KIT.grid_nm
@@ -165,7 +165,7 @@ def mos(painter, kind, width, length, fingers, x=0, y=0, gate_side="bottom"):
         painter.rect("cont", middle - CONT // 2, low + CONT_POLY, middle + CONT // 2, low + CONT_POLY + CONT)
 
     outline = diff.union(bar)
-    for box in (implant, well):
+    for box in (implant, well) + gates:
         outline = outline.union(box)
     return Mos(kind, width, length, fingers, diff, gates, bar, columns, None, implant, well, outline)
 
@@ -239,13 +239,7 @@ class Ring:
 
     @property
     def sides(self):
-        tap, width = self.tap, RING
-        return (
-            Box(tap.x1, tap.y1, tap.x2, tap.y1 + width),
-            Box(tap.x1, tap.y2 - width, tap.x2, tap.y2),
-            Box(tap.x1, tap.y1, tap.x1 + width, tap.y2),
-            Box(tap.x2 - width, tap.y1, tap.x2, tap.y2),
-        )
+        return ring_sides(self.tap, RING)
 
 
 def ring_margin():
@@ -253,15 +247,8 @@ def ring_margin():
 
 
 def contacts(painter, box):
-    pitch = CONT + CONT_SPACE
-    counts = [max(1, (length - 2 * CONT_ACTIV + CONT_SPACE) // pitch) for length in (box.width, box.height)]
-    spans = [count * pitch - CONT_SPACE for count in counts]
-    x0 = box.x1 + (box.width - spans[0]) // 2 // GRID * GRID
-    y0 = box.y1 + (box.height - spans[1]) // 2 // GRID * GRID
-    for column in range(counts[0]):
-        for row in range(counts[1]):
-            x, y = x0 + column * pitch, y0 + row * pitch
-            painter.rect("cont", x, y, x + CONT, y + CONT)
+    inner = box.grow(-CONT_ACTIV)
+    via_array(painter, "cont", *inner.tuple(), CONT, CONT_SPACE)
 
 
 def ring(painter, kind, opening):
