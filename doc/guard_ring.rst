@@ -83,5 +83,5 @@ The tests also check that each ring's tap is one closed loop whose hole holds th
 Not done
 --------
 
-- The drc of the variants that sign-off does not build (``body="rails"``, no dummies, dummies on A, and five concentric rings at the smallest opening) was run once with the kit's KLayout deck and Magic's full rules outside CI, and both were clean. No test repeats it.
+- The drc of the variants that sign-off does not build (``body="rails"``, no dummies, dummies on A, and five concentric rings at the smallest opening) was run once with the kit's KLayout deck and Magic's full rules outside CI, and both were clean. No test repeats it. With the shared floorplan of transmission_gate, its variants (dummies on A with two fingers, bodies on the rails with three fingers, one finger without dummies) were run through signoff's drc and lvs once more on both kits, on the tree of commit a1a6f35, and all were clean. On SG13G2 the kit's LVS matches them in ``tests/test_sg13g2_transmission_gate.py``.
 - cap_array has no diffusion and no ring.

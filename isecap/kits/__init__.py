@@ -27,6 +27,7 @@ class Kit:
     layers: dict = field(default_factory=dict)
     rules: dict = field(default_factory=dict)
     interconnect: tuple = ()  # conductors and the cuts between them, from the bottom
+    routing: tuple = ()  # the three lowest routing metals, which the cells wire on
     front_end: dict = field(default_factory=dict)  # layer of each role below the first conductor
     mim_layers: dict = field(default_factory=dict)  # plate, its via, and the metals below and above
     lvs_deck: str = ""  # the kit's own KLayout LVS runner, under the kit's folder

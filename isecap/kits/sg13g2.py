@@ -56,6 +56,7 @@ KIT = Kit(
         "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4",
         "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2",
     ),
+    routing=("metal1", "metal2", "metal3"),
     front_end={
         "diff": "activ",
         "tap": "activ",
@@ -75,7 +76,6 @@ KIT = Kit(
         "cont.space": 180,  # Cnt.b
         "cont.activ_enclosure": 70,  # Cnt.c
         "cont.gatpoly_enclosure": 70,  # Cnt.d
-        "gatpoly.endcap": 180,  # Gat.c, as the PCells draw it
         "psd.activ_enclosure": 30,  # pSD.c1
         "nwell.space": 620,  # NW.b, same net
         "nwell.ntap_enclosure": 240,  # NW.e

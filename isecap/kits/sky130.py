@@ -50,6 +50,7 @@ KIT = Kit(
         "boundary": (235, 4),
     },
     interconnect=("li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"),
+    routing=("met1", "met2", "met3"),
     front_end={
         "diff": "diff",
         "tap": "tap",

@@ -19,7 +19,6 @@ CONT = KIT.rule("cont.size")
 CONT_SPACE = KIT.rule("cont.space")
 CONT_ACTIV = KIT.rule("cont.activ_enclosure")
 CONT_POLY = KIT.rule("cont.gatpoly_enclosure")
-POLY_ENDCAP = KIT.rule("gatpoly.endcap")
 PSD_ENCLOSURE = KIT.rule("psd.activ_enclosure")
 NWELL_SPACE = KIT.rule("nwell.space")
 NWELL_NTAP = KIT.rule("nwell.ntap_enclosure")
@@ -67,16 +66,24 @@ def micrometres(nm):
     return f"{Decimal(nm) / 1000}u"
 
 
-def place(painter, name, parameters, x, y):
-    """Place a PCell of the kit at (x, y) and flatten it into the painter's cell."""
+def pcell(painter, name, parameters):
     load_library()
-    layout = painter.layout
-    layout.technology_name = TECHNOLOGY
-    variant = layout.create_cell(name, LIBRARY, parameters)
+    painter.layout.technology_name = TECHNOLOGY
+    variant = painter.layout.create_cell(name, LIBRARY, parameters)
     if variant is None:
         raise KitMissing(f"{LIBRARY} has no PCell {name}")
+    return variant
+
+
+def flatten(painter, variant, x, y):
+    """Place a PCell variant with its origin at (x, y) and flatten it into the painter's cell."""
     instance = painter.cell.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(x, y)))
     instance.flatten(-1)
+
+
+def place(painter, name, parameters, x, y):
+    variant = pcell(painter, name, parameters)
+    flatten(painter, variant, x, y)
     return variant.bbox().moved(x, y)
 
 
@@ -128,11 +135,7 @@ def mos(painter, kind, width, length, fingers, x=0, y=0, gate_side="bottom"):
         raise ValueError(f"gate_side must be 'bottom' or 'top', not {gate_side!r}")
     name = {"n": "nmos", "p": "pmos"}[kind]  # the PCells of sg13_lv_nmos and sg13_lv_pmos
     parameters = {"w": micrometres(width * fingers), "l": micrometres(length), "ng": str(fingers)}
-    load_library()
-    painter.layout.technology_name = TECHNOLOGY
-    variant = painter.layout.create_cell(name, LIBRARY, parameters)
-    if variant is None:
-        raise KitMissing(f"{LIBRARY} has no PCell {name}")
+    variant = pcell(painter, name, parameters)
 
     # The shapes are read from the PCell before it is flattened, relative to its diffusion.
     diff = boxes(variant, "activ")
@@ -148,8 +151,7 @@ def mos(painter, kind, width, length, fingers, x=0, y=0, gate_side="bottom"):
         well = to_box(variant.bbox_per_layer(painter.index("nwell")), dx, dy)
     if len(gates) != fingers or len(columns) != fingers + 1:
         raise KitMissing(f"the {name} PCell drew {len(gates)} gates and {len(columns)} strips for {fingers} fingers")
-    instance = painter.cell.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(dx, dy)))
-    instance.flatten(-1)
+    flatten(painter, variant, dx, dy)
     diff = to_box(origin, dx, dy)
 
     # GATE BAR
@@ -178,7 +180,7 @@ def outline(kind, width, length, fingers, gate_side="bottom"):
 
 
 # ROUTING
-METALS = ("metal1", "metal2", "metal3")
+METALS = KIT.routing
 WIRE = max(VIA1_PAD, VIA2_PAD, KIT.rule("metal2.width"), KIT.rule("metal3.width"))  # metal2 straps and metal3 trunks
 WIRE_SPACE = max(KIT.rule("metal2.space"), KIT.rule("metal3.space"))
 DEVICE_SPACE = 600  # outline to outline between a switch and its dummy, which keeps Gat.b and Act.b

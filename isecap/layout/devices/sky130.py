@@ -246,7 +246,7 @@ def mim_unit(painter, x, y, side):
 
 
 # ROUTING
-METALS = ("met1", "met2", "met3")
+METALS = KIT.routing
 VIA2 = KIT.rule("via2.size")
 VIA2_PAD = VIA2 + 2 * max(KIT.rule("via2.met2_enclosure"), KIT.rule("via2.met3_enclosure"))
 WIRE = max(VIA2_PAD, KIT.rule("met3.width"))  # metal2 straps and metal3 trunks
