@@ -144,3 +144,15 @@ def test_missing_layout_fails(tmp_path):
     _, schematic = built(tmp_path, "cap_array")
     with pytest.raises(LvsError, match="missing"):
         kit_lvs.run(KIT, tmp_path / "nothing.gds", schematic, tmp_path / "run")
+
+
+def test_without_a_python_for_the_deck_it_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PYTHON_EXE", raising=False)
+    with pytest.raises(LvsError, match="PYTHON_EXE"):
+        kit_lvs.run(KIT, tmp_path / "cell.gds", tmp_path / "cell.spice", tmp_path / "run")
+
+
+def test_command_exits_2_when_it_cannot_run(tmp_path, capsys):
+    status = kit_lvs.main(["--kit", "sg13g2", "--out", str(tmp_path / "runs"), str(tmp_path / "missing.gds")])
+    assert status == 2
+    assert "cannot run" in capsys.readouterr().err
