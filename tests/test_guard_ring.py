@@ -9,7 +9,7 @@ from isecap import kits
 from isecap.circuits.guard_ring import GuardRingParams, netlist
 from isecap.layout import guard_ring
 from isecap.layout.draw import Painter
-from isecap.layout.devices.sky130 import Box
+from isecap.layout.draw import Box
 from tests import needs
 from tests.layout_scan import labels, off_grid_points
 

@@ -3,8 +3,7 @@ from dataclasses import dataclass
 from isecap import kits
 from isecap.layout import guard_ring
 from isecap.layout.devices import sky130 as mos
-from isecap.layout.draw import Painter
-from isecap.layout.devices.sky130 import Box
+from isecap.layout.draw import Box, Painter, bounding
 
 ROW_GAP = 400  # between device outlines, which include their implants, so above the implant space
 NWELL_PTAP_GAP = 400  # from the n-well edge to the implant of the p+ ring below it
@@ -113,7 +112,7 @@ def draw(painter, rows, ports, supply="VDD", ground="VSS"):
             placed.append((row, device))
             outlines.append(device.outline)
             y = bottom + outline.y1 - ROW_GAP
-        extent = mos.bounding(outlines)
+        extent = bounding(outlines)
         opening = Box(extent.x1 - margin, extent.y1 - margin, extent.x2 + margin, opening_top)
         ring = guard_ring.place(painter, kind, opening)
         if ring.well:

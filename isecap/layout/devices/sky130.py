@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from isecap import kits
-from isecap.layout.draw import Box, Painter, bounding, via_array
+from isecap.layout.draw import Box, Painter, via_array
 
 KIT = kits.get("sky130")
 
