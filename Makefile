@@ -41,10 +41,13 @@ geometry:
 	if [ $$found = 0 ]; then echo "geometry: no built cell under build/; run make first" >&2; status=1; fi; \
 	echo "=== stage geometry: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# The kit's own KLayout LVS of every SG13G2 cell, beside signoff's Magic and netgen.
+# The kit's own KLayout LVS of every SG13G2 cell with devices, beside signoff's Magic and
+# netgen. The deck extracts no circuit from guard_ring, which holds none.
 kit-lvs: all
 	@start=$$(date +%s); status=0; \
-	PYTHONPATH=$(CURDIR) .venv/sg13g2/bin/python -m isecap.kit_lvs --kit sg13g2 --out build/sg13g2/kit_lvs build/sg13g2/*.gds || status=1; \
+	echo "kit lvs: guard_ring: not compared, because it holds no device (signoff/pending)"; \
+	PYTHONPATH=$(CURDIR) .venv/sg13g2/bin/python -m isecap.kit_lvs --kit sg13g2 --out build/sg13g2/kit_lvs \
+		$$(ls build/sg13g2/*.gds | grep -v '/guard_ring\.gds$$') || status=1; \
 	echo "=== stage kit-lvs: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: all

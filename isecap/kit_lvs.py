@@ -69,6 +69,7 @@ def deck_netlist(kit, text, extra=()):
     if not kit.lvs_devices:
         raise LvsError(f"kit {kit.name} has no KLayout LVS deck of its own")
     out = []
+    devices = len(extra)
     open_subcircuit = False
     for number, line in logical_lines(text):
         head = line.split()[0].lower()
@@ -87,6 +88,7 @@ def deck_netlist(kit, text, extra=()):
             written = element(kit, number, line)
             if written:
                 out.append(written)
+                devices += 1
         elif head == ".end":
             continue
         else:
@@ -95,6 +97,8 @@ def deck_netlist(kit, text, extra=()):
         raise LvsError("the subcircuit has no .ends")
     if not out:
         raise LvsError("the netlist holds no subcircuit")
+    if not devices:
+        raise LvsError("the schematic holds no device, and the kit's deck extracts no circuit without one")
     return "\n".join(out) + "\n"
 
 

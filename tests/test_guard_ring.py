@@ -1,20 +1,17 @@
-import pathlib
-import re
-import subprocess
-
 import klayout.db as kdb
 import pytest
 
 from isecap import kits
 from isecap.circuits.guard_ring import GuardRingParams, netlist
 from isecap.layout import guard_ring
+from isecap.layout.devices import sky130 as mos
 from isecap.layout.draw import Painter
 from isecap.layout.draw import Box
 from tests import needs
+from tests.extraction import extracted, subckt
 from tests.layout_scan import labels, off_grid_points
 
 KIT = kits.get("sky130")
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 INNER = Box(0, 0, 10000, 10000)
 
 
@@ -53,6 +50,16 @@ def test_n_ring_sits_in_its_well_and_p_ring_outside_it():
     p_tap = guard_ring.taps(painter.layout, painter.cell, "p")
     assert (n_tap - well).is_empty()
     assert (p_tap & well.sized(KIT.rule("mos.nwell_ptap_space") - 5)).is_empty()
+
+
+def test_a_p_ring_between_two_n_rings_keeps_their_wells_apart():
+    # Drawn from the ring gaps alone, the wells sat 0.55 um apart against nwell.2a.
+    painter = guard_ring.draw("sky130", {"width": 2.0, "height": 2.0, "rings": [("n", "VDD"), ("p", "VSS"), ("n", "VDDA")]})
+    well = region(painter, "nwell").merged()
+    inner, outer = (kdb.Region(polygon) for polygon in sorted(well.each(), key=lambda polygon: polygon.area()))
+    assert well.count() == 2
+    assert inner.separation_check(outer, mos.well_space()).is_empty()
+    assert not inner.separation_check(outer, mos.well_space() + KIT.grid_nm).is_empty()
 
 
 def side_cuts(painter, ring, layer):
@@ -142,34 +149,21 @@ def test_bad_parameters(change):
 def test_other_kits_are_refused():
     with pytest.raises(kits.UnknownKit):
         guard_ring.draw("nokit")
-    with pytest.raises(ValueError, match="no guard ring generator"):
-        netlist("sg13g2")
+    with pytest.raises(kits.UnknownKit):
+        netlist("nokit")
 
 
 # SCHEMATIC AND EXTRACTION
-def subckt(text):
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt guard_ring"))
-    end = next(index for index, line in enumerate(lines) if index > start and line.lower().startswith(".ends"))
-    return lines[start].split()[2:], [line for line in lines[start + 1 : end] if line.strip() and not line.startswith("*")]
-
-
 def test_schematic_holds_only_the_tie_nets():
     needs.package("hdl21")
-    ports, body = subckt(netlist("sky130"))
+    ports, body = subckt(netlist("sky130"), "guard_ring")
     assert ports == ["VSS", "VDD"]
     assert body == []
 
 
 def test_extraction_keeps_the_two_rings_apart():
     # Stands in for signoff's lvs, which refuses a schematic with no device.
-    signoff = needs.tool("signoff")
-    result = subprocess.run(
-        [signoff, "extract", "signoff/primitives_sky130.toml", "guard_ring"],
-        capture_output=True, text=True, timeout=300, cwd=ROOT,
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    ports, body = subckt((ROOT / "build/extracted/guard_ring.spice").read_text())
+    ports, body = extracted("signoff/primitives_sky130.toml", "guard_ring")
     assert ports == ["VSS", "VDD"]
     devices = [line for line in body if not line.upper().startswith("C")]
     assert devices == []

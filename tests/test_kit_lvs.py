@@ -67,6 +67,17 @@ def test_extra_devices_go_inside_the_subcircuit():
     assert lines[-2:] == ["D0 A NBULAY0 VSS isolbox a=96.76p p=39.4u", ".ends"]
 
 
+def test_a_schematic_without_devices_is_refused():
+    # The deck extracts nothing from a cell without devices, such as guard_ring, and would
+    # report a mismatch that says nothing about its nets.
+    ring = ".SUBCKT guard_ring\n+ VSS VDD \n* No parameters\n\n.ENDS\n"
+    with pytest.raises(LvsError, match="no device"):
+        deck_netlist(KIT, ring)
+    shorted = HDL21.replace("xn0\n+ A B A VSS", "xn0\n+ A A A A").replace("xc0\n+ A B ", "xc0\n+ A A ")
+    with pytest.raises(LvsError, match="no device"):
+        deck_netlist(KIT, shorted)
+
+
 def test_kit_without_a_deck_is_refused():
     with pytest.raises(LvsError, match="no KLayout LVS deck"):
         deck_netlist(kits.get("sky130"), HDL21)

@@ -5,7 +5,7 @@ from isecap.build import build
 
 pytestmark = pytest.mark.kit("sg13g2")
 
-CELLS = ["cap_array", "transmission_gate"]
+CELLS = ["guard_ring", "cap_array", "transmission_gate"]
 
 
 @pytest.fixture(scope="module")
@@ -53,6 +53,7 @@ def test_a_cut_in_the_nbody_ring_is_seen(tmp_path):
     layout = kdb.Layout()
     layout.read(str(path))
     cell = layout.cell("transmission_gate")
+    cell.flatten(True)
     kit = kits.get("sg13g2")
 
     # Cut the bottom side of the innermost p+ ring, which holds the NMOS gates.

@@ -60,10 +60,8 @@ def coerce(params):
 
 
 def check_kit(kit, params):
-    try:
-        kit.rule("mos.tap_width")
-    except KeyError:
-        raise ValueError(f"no guard ring generator for kit {kit.name} yet") from None
+    if not kit.front_end:
+        raise ValueError(f"no guard ring generator for kit {kit.name} yet")
 
 
 def module(kit_name, params=None):

@@ -26,6 +26,7 @@ KIT = Kit(
         "gatpoly": (5, 0),
         "cont": (6, 0),
         "nsd": (7, 0),
+        "nsd.block": (7, 21),
         "metal1": (8, 0),
         "metal1.label": (8, 25),
         "psd": (14, 0),
@@ -76,8 +77,11 @@ KIT = Kit(
         "cont.space": 180,  # Cnt.b
         "cont.activ_enclosure": 70,  # Cnt.c
         "cont.gatpoly_enclosure": 70,  # Cnt.d
+        "activ.space": 210,  # Act.b
         "psd.activ_enclosure": 30,  # pSD.c1
+        "psd.space": 310,  # pSD.b
         "nwell.space": 620,  # NW.b, same net
+        "nwell.space_other_net": 1800,  # NW.b1
         "nwell.ntap_enclosure": 240,  # NW.e
         "nwell.ptap_space": 240,  # NW.f
         "nbulay.isolated_activ_enclosure": 1240,  # nmosi.b
@@ -109,12 +113,21 @@ KIT = Kit(
         "metal1.space": 220,  # M1.e
         **{f"metal{n}.width": 200 for n in range(2, 6)},  # Mn.a
         **{f"metal{n}.space": 240 for n in range(2, 6)},  # Mn.e
+        "metal1.space_width": 300,  # M1.e holds beside lines wider than this
+        **{f"metal{n}.space_width": 390 for n in range(2, 6)},  # Mn.e
+        **{f"metal{n}.space_run": 1000 for n in range(1, 6)},  # M1.e, Mn.e, parallel run above this
         **{f"metal{n}.wide_space": 600 for n in range(1, 6)},  # M1.f, Mn.f
         **{f"metal{n}.wide_width": 10000 for n in range(1, 6)},
+        **{f"metal{n}.wide_run": 10000 for n in range(1, 6)},
         **{f"metal{n}.area": 144000 for n in range(2, 6)},  # Mn.d, in nm2
         "topmetal1.width": 1640,  # TM1.a
         "topmetal1.space": 1640,  # TM1.b
         "topmetal2.width": 2000,  # TM2.a
         "topmetal2.space": 2000,  # TM2.b
+        "topmetal2.wide_space": 5000,  # TM2.bR
+        "topmetal2.wide_width": 5000,
+        "topmetal2.wide_run": 50000,
+        # latch-up
+        "latchup.tie_distance": 20000,  # LU.b, N+ active outside an n-well to a substrate tie
     },
 )

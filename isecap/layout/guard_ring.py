@@ -4,6 +4,7 @@ import klayout.db as kdb
 
 from isecap import kits
 from isecap.circuits.guard_ring import check_kit, coerce
+from isecap.layout import devices
 from isecap.layout.devices import sky130 as mos
 from isecap.layout.draw import Box, Painter, ring_sides, via_array
 
@@ -51,17 +52,16 @@ def check_kind(kind):
         raise RingError(f"a guard ring is 'p' (p+ tap) or 'n' (n+ tap in n-well), not {kind!r}")
 
 
-def check_opening(kind, width, height):
+def check_opening(kind, width, height, smallest=SMALLEST, kit=KIT):
     check_kind(kind)
-    smallest = SMALLEST[kind]
-    if min(width, height) < smallest:
+    if min(width, height) < smallest[kind]:
         raise RingError(
             f"the inner box of {width / 1000} x {height / 1000} um is too small for a {kind}+ ring, "
-            f"whose opening must be at least {smallest / 1000} um each way on {KIT.name}"
+            f"whose opening must be at least {smallest[kind] / 1000} um each way on {kit.name}"
         )
     for value in (width, height):
-        if not isinstance(value, int) or value % GRID:
-            raise RingError(f"{value!r} nm is not on the {GRID} nm grid of {KIT.name}")
+        if not isinstance(value, int) or value % kit.grid_nm:
+            raise RingError(f"{value!r} nm is not on the {kit.grid_nm} nm grid of {kit.name}")
 
 
 def gap(inner, outer):
@@ -153,15 +153,20 @@ def draw(kit_name, params=None):
     kit = kits.get(kit_name)
     params = coerce(params)
     check_kit(kit, params)
+    device = devices.for_kit(kit)
     painter = Painter.new(kit, "guard_ring")
+    label = f"{device.METALS[0]}.label"
     opening = Box(0, 0, params.width_nm, params.height_nm)
-    previous = None
+    previous = well = None
     for kind, net in params.rings:
         if previous is not None:
-            opening = previous.tap.grow(gap(previous.kind, kind))
-        ring = place(painter, kind, opening)
-        painter.label("met1.label", net, *ring.sides[0].centre())
-        previous = ring
+            opening = previous.tap.grow(device.ring_gap(previous.kind, kind))
+        if kind == "n" and well is not None:
+            # A p+ ring between two n+ rings keeps their wells apart by the space of wells on different nets.
+            opening = opening.union(well.grow(device.well_space() + device.well_margin()))
+        ring = device.ring(painter, kind, opening)
+        painter.label(label, net, *ring.sides[0].centre())
+        previous, well = ring, ring.well or well
     return painter
 
 

@@ -7,6 +7,7 @@ from decimal import Decimal
 import klayout.db as kdb
 
 from isecap import kits
+from isecap.layout import guard_ring
 from isecap.layout.draw import Box, ring_sides, via_array
 
 KIT = kits.get("sg13g2")
@@ -227,9 +228,18 @@ def fill_implants(painter, left, right):
 
 # RINGS AND WELLS
 # Rings are drawn here, not with the ptap1 and ntap1 PCells, whose texts the kit's LVS
-# reads as tap devices.
+# reads as tap devices. Each ring is a cell of its own, placed in the caller's top cell.
 RING = CONT + 2 * CONT_ACTIV  # activ and metal1 of every side
 MARGIN = 250  # device outline to the ring opening; Act.b and pSD.d ask 210
+ACTIV_SPACE = KIT.rule("activ.space")
+PSD_SPACE = KIT.rule("psd.space")
+NWELL_OTHER_NET = KIT.rule("nwell.space_other_net")
+
+# The pSD hole of a p+ ring keeps pSD.b, and the n-well hole of an n+ ring keeps NW.b.
+SMALLEST = {
+    "p": max(ACTIV_SPACE, 2 * PSD_ENCLOSURE + PSD_SPACE),
+    "n": max(ACTIV_SPACE, 2 * NWELL_NTAP + NWELL_SPACE),
+}
 
 
 @dataclass(frozen=True)
@@ -237,7 +247,7 @@ class Ring:
     kind: str
     opening: Box
     tap: Box  # outer edge of the activ and metal1
-    well: Box  # n-well around an n+ ring, None for a p+ ring
+    well: Box  # outer edge of the n-well of an n+ ring, None for a p+ ring
 
     @property
     def sides(self):
@@ -248,32 +258,64 @@ def ring_margin():
     return MARGIN
 
 
-def contacts(painter, box):
+def ring_gap(inner, outer):
+    """From the tap of an inner ring to the tap of the next ring out."""
+    for kind in (inner, outer):
+        guard_ring.check_kind(kind)
+    if inner == outer == "n":
+        return 2 * NWELL_NTAP + NWELL_OTHER_NET
+    if inner == outer:
+        return SMALLEST["p"]  # the gap between two pSD rings keeps pSD.b as the hole does
+    return NWELL_NTAP + NWELL_PTAP
+
+
+def well_margin():
+    """From the tap of an n+ ring to either edge of its n-well annulus."""
+    return NWELL_NTAP
+
+
+def well_space():
+    """Between n-wells on different nets, NW.b1."""
+    return NWELL_OTHER_NET
+
+
+def contacts(painter, box, cell=None):
     inner = box.grow(-CONT_ACTIV)
-    via_array(painter, "cont", *inner.tuple(), CONT, CONT_SPACE)
+    via_array(painter, "cont", *inner.tuple(), CONT, CONT_SPACE, cell)
+
+
+def annulus(outer, inner):
+    return kdb.Region(kdb.Box(*outer.tuple())) - kdb.Region(kdb.Box(*inner.tuple()))
+
+
+def paint_ring(painter, kind, opening, cell):
+    tap = opening.grow(RING)
+    painter.polygons("activ", annulus(tap, opening), cell)
+    painter.polygons("metal1", annulus(tap, opening), cell)
+    if kind == "p":
+        painter.polygons("psd", annulus(tap.grow(PSD_ENCLOSURE), opening.grow(-PSD_ENCLOSURE)), cell)
+    else:
+        painter.polygons("nwell", annulus(tap.grow(NWELL_NTAP), opening.grow(-NWELL_NTAP)), cell)
+
+    # Top and bottom take contacts end to end, the sides a cut space past them.
+    bottom, top, left, right = ring_sides(tap, RING)
+    contacts(painter, bottom, cell)
+    contacts(painter, top, cell)
+    for side in (left, right):
+        contacts(painter, Box(side.x1, opening.y1 + CONT_SPACE, side.x2, opening.y2 - CONT_SPACE), cell)
 
 
 def ring(painter, kind, opening):
-    """A closed tap ring around opening: p+ in the substrate or a p-well, or n+ for an n-well."""
-    if kind not in ("p", "n"):
-        raise ValueError(f"a ring is 'p' or 'n', not {kind!r}")
+    """A closed tap ring around opening: p+ in the substrate or a p-well, or n+ in an n-well annulus."""
+    guard_ring.check_opening(kind, opening.width, opening.height, SMALLEST, KIT)
+    name = f"guard_ring_{kind}_{opening.width}_{opening.height}"
+    child = painter.layout.cell(name)
+    if child is None:
+        child = painter.layout.create_cell(name)
+        paint_ring(painter, kind, Box(0, 0, opening.width, opening.height), child)
+    painter.place(child, opening.x1, opening.y1)
     tap = opening.grow(RING)
-    shape = kdb.Region(kdb.Box(*tap.tuple())) - kdb.Region(kdb.Box(*opening.tuple()))
-    painter.polygons("activ", shape)
-    painter.polygons("metal1", shape)
-    if kind == "p":
-        implant = tap.grow(PSD_ENCLOSURE)
-        hole = opening.grow(-PSD_ENCLOSURE)
-        painter.polygons("psd", kdb.Region(kdb.Box(*implant.tuple())) - kdb.Region(kdb.Box(*hole.tuple())))
-
-    # Top and bottom take contacts end to end, the sides a cut space past them.
-    made = Ring(kind, opening, tap, tap.grow(NWELL_NTAP) if kind == "n" else None)
-    bottom, top, left, right = made.sides
-    contacts(painter, bottom)
-    contacts(painter, top)
-    for side in (left, right):
-        contacts(painter, Box(side.x1, opening.y1 + CONT_SPACE, side.x2, opening.y2 - CONT_SPACE))
-    return made
+    return Ring(kind, opening, tap, tap.grow(NWELL_NTAP) if kind == "n" else None)
 
 
 def n_well(painter, ring):

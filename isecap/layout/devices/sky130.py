@@ -300,6 +300,23 @@ def ring(painter, kind, opening):
     return guard_ring.place(painter, kind, opening)
 
 
+def ring_gap(inner, outer):
+    from isecap.layout import guard_ring
+
+    return guard_ring.gap(inner, outer)
+
+
+def well_margin():
+    """From the tap of an n+ ring to either edge of its n-well annulus."""
+    from isecap.layout import guard_ring
+
+    return guard_ring.WELL_MARGIN
+
+
+def well_space():
+    return NWELL_SPACE
+
+
 def n_well(painter, ring):
     painter.rect("nwell", *ring.well.tuple())
     return ring.well
