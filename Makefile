@@ -4,7 +4,7 @@ EXTRAS_sky130 := sky130,test
 EXTRAS_sg13g2 := sg13g2,test
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venvs cells test pytest geometry kit-lvs signoff clean
+.PHONY: all venvs cells test pytest geometry rules kit-lvs signoff clean
 
 all: venvs cells
 
@@ -21,7 +21,7 @@ cells: venvs
 	.venv/sky130/bin/python -m isecap.build --kit sky130 --out build/sky130
 	.venv/sg13g2/bin/python -m isecap.build --kit sg13g2 --out build/sg13g2
 
-test: pytest geometry kit-lvs signoff
+test: pytest geometry rules kit-lvs signoff
 
 # Each kit's tests run in its own environment, and kit-neutral ones with the first kit.
 # pytest exits 5 when it collects no test, which fails the recipe as it should.
@@ -40,6 +40,17 @@ geometry:
 	done; \
 	if [ $$found = 0 ]; then echo "geometry: no built cell under build/; run make first" >&2; status=1; fi; \
 	echo "=== stage geometry: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Our own LU.b and wide-line spacing measurements of the built SG13G2 cells, which fail
+# when no cell is built.
+rules:
+	@start=$$(date +%s); status=0; \
+	set -- build/sg13g2/*.gds; \
+	if [ -e "$$1" ]; then \
+		PYTHONPATH=$(CURDIR) .venv/sg13g2/bin/python rules/lu_b.py "$$@" || status=1; \
+		PYTHONPATH=$(CURDIR) .venv/sg13g2/bin/python rules/wide_space.py "$$@" || status=1; \
+	else echo "rules: no built SG13G2 cell under build/sg13g2; run make first" >&2; status=1; fi; \
+	echo "=== stage rules: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # The kit's own KLayout LVS of every SG13G2 cell with devices, beside signoff's Magic and
 # netgen. The deck extracts no circuit from guard_ring, which holds none.

@@ -60,7 +60,8 @@ class Unit:
 
 # LOADING
 
-def load(path, cell_name=None):
+def read(path):
+    """The layout of a GDS file; a missing, foreign or broken file raises GeometryError."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise GeometryError(f"{path}: no such file")
@@ -73,6 +74,12 @@ def load(path, cell_name=None):
     except RuntimeError as error:
         reason = str(error).splitlines()[0] if str(error) else "unreadable"
         raise GeometryError(f"{path}: not a readable GDS file ({reason})") from None
+    return layout
+
+
+def load(path, cell_name=None):
+    path = pathlib.Path(path)
+    layout = read(path)
     name = cell_name or path.stem
     cell = layout.cell(name)
     if cell is None:
