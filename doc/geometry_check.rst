@@ -35,7 +35,7 @@ The MOS devices are extracted with klayout.db, and every device whose source and
 Results
 -------
 
-The figures below are from ``make geometry`` in ``.ci/run`` on a clean clone of 4797cca, and for transmission_gate on both kits and cap_array on SG13G2 on a clean clone of 90c179e. No cell has a miss.
+The figures below are from ``make geometry`` in ``.ci/run`` on a clean clone of 4797cca, for transmission_gate on both kits and cap_array on SG13G2 on a clean clone of 90c179e, and for guard_ring on SG13G2 on a clean clone of c40f98a. No cell has a miss.
 
 .. list-table::
    :header-rows: 1
@@ -80,6 +80,12 @@ The figures below are from ``make geometry`` in ``.ci/run`` on a clean clone of 
      - 30 of 30 on the ring of the 5 x 8 core, pitch 12.76 x 12 um
      - C1 (8), C2 (8), C3 (24) at offset 0
      - none
+     - none
+     - none
+   * - guard_ring, SG13G2
+     - none
+     - none
+     - p+ on VSS (29, 29, 28, 28), n+ on VDD (35, 35, 33, 33)
      - none
      - none
    * - transmission_gate, SG13G2

@@ -7,13 +7,15 @@ Every primitive is a Python generator that writes an Hdl21 schematic and a klayo
 ## Commands
 
     make         # both virtual environments, then every netlist and layout under build/
-    make test    # pytest, the geometry check of every built cell, the kit's KLayout LVS of every SG13G2 cell, then signoff run on each configuration under signoff/
+    make test    # pytest, the geometry check of every built cell, the SG13G2 rule scripts, the kit's KLayout LVS of the SG13G2 cells, then signoff run on each configuration under signoff/
 
 `.ci/run` installs what the run needs and calls `make test`.
 
 `make geometry` alone runs `python -m isecap.geometry` on every cell that `make` has built. It reads each GDS with klayout.db and checks the MiM dummy ring, the centroid of every capacitor group and the closure of every guard ring, which lvs and extraction do not see (`doc/geometry_check.rst`).
 
-`make kit-lvs` runs the kit's own KLayout LVS deck on every SG13G2 cell beside signoff's Magic and netgen. The deck reads devices only as element lines and exits 0 on a mismatch, so `python -m isecap.kit_lvs` rewrites the Hdl21 netlist for it, adds the isolbox that the layout drew (`doc/transmission_gate.rst`), and reads the deck's verdict from its text. A mismatch, a deck that does not run or a netlist line it cannot rewrite fails. Its runs stay under `build/sg13g2/kit_lvs/`.
+`make rules` runs `rules/lu_b.py` (LU.b, N+ active within 20 um of a substrate tie) and `rules/wide_space.py` (the wide-line spacing rules) on every built SG13G2 cell. Both measure a rule that the kit's deck also checks, print the largest distance or the smallest space with its place and the deck's rule name, and fail on a violation or an input they cannot read (`doc/rules_sg13g2.rst`).
+
+`make kit-lvs` runs the kit's own KLayout LVS deck on every SG13G2 cell with devices beside signoff's Magic and netgen. The deck reads devices only as element lines and exits 0 on a mismatch, so `python -m isecap.kit_lvs` rewrites the Hdl21 netlist for it, adds the isolbox that the layout drew (`doc/transmission_gate.rst`), and reads the deck's verdict from its text. A mismatch, a deck that does not run or a netlist line it cannot rewrite fails. Its runs stay under `build/sg13g2/kit_lvs/`.
 
 pytest runs twice, once in each kit's environment with `--kit`, and a test marked for the other kit is left out. Kit-neutral tests run with SKY130.
 
@@ -38,13 +40,13 @@ The run needs these on the PATH. They come with the machine and are not installe
 
 | cell | SKY130 | geometry check on SKY130 | SG13G2 (`signoff/primitives_sg13g2.toml`) |
 |---|---|---|---|
-| guard_ring | built; drc and pex pass in `signoff/primitives_sky130.toml`. lvs is on `signoff/pending`, because signoff refuses a schematic with no device, and `tests/test_guard_ring.py` checks the extracted nets in its place. Every device of transmission_gate, cascode_inverter and bias_mirror sits inside a ring from this generator | passes: both rings closed and contacted on every side | not built; the rings of transmission_gate are drawn by the SG13G2 device module |
+| guard_ring | built; drc and pex pass in `signoff/primitives_sky130.toml`. lvs is on `signoff/pending`, because signoff refuses a schematic with no device, and `tests/test_guard_ring.py` checks the extracted nets in its place. Every device of transmission_gate, cascode_inverter and bias_mirror sits inside a ring from this generator | passes: both rings closed and contacted on every side | built from the same cell generator with the kit's layers; drc and pex pass, and lvs is pending for the same reason as on SKY130. The kit's KLayout LVS extracts nothing from a cell without devices, so `make kit-lvs` leaves it out and says so, and `tests/test_sg13g2_guard_ring.py` checks the extracted nets. The rings of transmission_gate are placed from this generator. The geometry check passes with both rings closed and contacted |
 | cap_array | built; drc, lvs, pex, cap_ratio, cap_loop_ratio, cap_g_coupling and the mismatch row cap_loop_ratio_mismatch pass in `signoff/primitives_sky130.toml` | passes: 30 of 30 dummies on the ring, C1, C2 and C3 exactly on the centre. The fault dummy_ring_removed is caught | built from the same generator; drc, lvs, pex, the kit's KLayout LVS, cap_ratio, cap_loop_ratio, cap_g_coupling and cap_step_error pass, the faults mim_spacing_cut and dummy_ring_removed are caught, and the geometry check passes with 30 of 30 dummies |
 | transmission_gate | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`. The switch bench sweeps VCOM +-0.3 V in 10 mV steps with the wells at the edges of the span, and the stretch row switch_ron and the row switch_hold_leak pass | passes: three rings closed, every gate inside its ring, 4 MOS dummies on B listed | built from the same floorplan with the kit's PCells and an isolbox; drc, lvs, pex and the kit's KLayout LVS pass, and switch_ron passes over VCOM +-0.2 V. Its leakage out of a held B, 70 pA at ff, is listed on `signoff/pending` as isecap:case:sg13g2_hold_leak. The geometry check passes with four closed rings |
 | cascode_inverter | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`. The inverter bench runs it on its bias_mirror over VCOM +-0.3 V in 10 mV steps, and the stretch row inverter_gain and the rows inverter_gain_target, inverter_gm, inverter_current and inverter_saturation pass | passes: both rings closed, 74 gates inside their rings | not built |
 | bias_mirror | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`, and the row bias_mirror_current passes | passes: both rings closed, 19 gates inside their rings | not built |
 
-Both configurations end in `SIGNOFF OPEN`, because the phase_gap and bootstrap_stress rows have no cell yet, and on SKY130 the lvs item of guard_ring is pending. The wiring of cap_array and its measured couplings are described in `doc/cap_array.rst`, the body connection of transmission_gate in `doc/transmission_gate.rst`, the amplifier core with its mirror in `doc/cascode_inverter.rst`, the guard rings in `doc/guard_ring.rst`, and the geometry check with its figures for each cell in `doc/geometry_check.rst`.
+Both configurations end in `SIGNOFF OPEN`, because the phase_gap and bootstrap_stress rows have no cell yet, and on both kits the lvs item of guard_ring is pending. The wiring of cap_array and its measured couplings are described in `doc/cap_array.rst`, the body connection of transmission_gate in `doc/transmission_gate.rst`, the amplifier core with its mirror in `doc/cascode_inverter.rst`, the guard rings in `doc/guard_ring.rst`, and the geometry check with its figures for each cell in `doc/geometry_check.rst`.
 
 Everything else of the plan is listed in `signoff/pending`, which is the one list of what is not met. `.ci/run` prints it at the end.
 
@@ -58,6 +60,7 @@ Everything else of the plan is listed in `signoff/pending`, which is the one lis
 | `isecap/layout/devices` | one device module for each kit: drawn shapes on SKY130, SG13_dev PCells on SG13G2 |
 | `isecap/kit_lvs.py` | the run of the kit's KLayout LVS deck on SG13G2 cells |
 | `isecap/geometry.py` | the geometry check of built layouts |
+| `rules` | KLayout Python scripts that measure two SG13G2 layout rules |
 | `benches` | ngspice decks that signoff runs |
 | `signoff` | configurations, locked limits, pending list |
 | `tests` | pytest; `cases/` for own inputs, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
