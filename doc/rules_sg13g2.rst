@@ -50,7 +50,7 @@ Tests
 
 ``tests/test_rules.py`` writes each case as a small GDS from ``tests/cases/rules.py``:
 
-- LU.b at 19.9, 20.0 and 20.1 um from the tie, an area wholly beyond, two ties at different distances in both orders (the nearer one is reported), a bar whose far end lies 24 um away, a bar between two ties worst at its middle (compared with hypot by hand within 1 nm), a diagonal placement (hypot of the offsets within 1 nm), N+ in an n-well, and an area with no tie at all.
+- LU.b at 19.9, 20.0 and 20.1 um from the tie, an area wholly beyond, two ties at different distances in both orders (the nearer one is reported), a bar whose far end lies 24 um away, a bar between two ties worst at its middle and a diagonal placement (each against the hypot of its drawn offsets, within 1 nm), N+ in an n-well, and an area with no tie at all.
 - For each of the 11 wide-line rules, a space 5 nm below the rule (fails) and at the rule (passes), a run 5 nm below and above the run threshold, a line at and 5 nm above the width threshold, and the smaller of two spaces reported in both orders. A notch in a wide line and a drawn gap of 1.235 um are measured exactly.
 - A missing file, a text file, a GDS with shapes on no SG13G2 layer, a slanted shape and two top cells each exit 2 with a message, never a pass.
 - Every case is also run through the kit's deck in one run (tables latchup, metal1, metaln and topmetal2 with the recommended rules on), and for each case the deck's markers and the script must agree on pass or fail for every rule.
