@@ -43,7 +43,7 @@ N+ active is Activ outside pSD and nSD:block, and a substrate tie is Activ insid
 Wide-line spacing
 -----------------
 
-The wide part of each line is found by shrinking the metal by half the width threshold and growing it back, which keeps exactly the parts of lines wider than the threshold. Each edge of that part that lies on the metal's own boundary is paired with every metal edge in front of it that faces it back, within 20 um, on the same polygon (a notch) or another one. A pair with other metal between its edges is kept as well. It never hides a smaller space, because the metal between lies closer, but it can report a space across that metal when the metal between runs for less than the threshold. The space is the gap between the two edges, and the run is the overlap of their projections. The smallest space among pairs whose run passes the threshold is printed with its place. A rule with no metal drawn, no wide line or no facing edge within 20 um says so.
+The wide part of each line is found by shrinking the metal by half the width threshold and growing it back, which keeps exactly the parts of lines wider than the threshold. Each edge of that part that lies on the metal's own boundary is paired with every metal edge in front of it that faces it back, within 20 um, on the same polygon (a notch) or another one. A pair with other metal between its edges is kept as well, as the deck keeps it: a long line 0.56 um from a wide one over a 10.5 um run fails M1.f in both, though a narrow line between them covers 9 um of that run. The space is the gap between the two edges, and the run is the overlap of their projections. The smallest space among pairs whose run passes the threshold is printed with its place. A rule with no metal drawn, no wide line or no facing edge within 20 um says so.
 
 Tests
 -----

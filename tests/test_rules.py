@@ -340,6 +340,8 @@ DECK_CASES.update({name: (deck, case) for name, (deck, case, _) in SPACING.items
 DECK_CASES.update(
     {name: (deck, case) for deck in ("M1.e", "M3.e", "M1.f", "TM2.bR") for name, (case, _) in order_cases(spacing(deck)).items()}
 )
+# Both count the whole run of a pair with a short line between its edges.
+DECK_CASES["M1_f_shielded"] = ("M1.f", cases.shielded("M1_f_shielded", "metal1"))
 
 
 def deck_items(report):

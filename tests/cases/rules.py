@@ -130,3 +130,15 @@ def two_neighbours(name, metal, width, left_gap, right_gap, length, right_first)
     right = (metal, (width + right_gap, 0, width + right_gap + neighbour, length))
     sides = (right, left) if right_first else (left, right)
     return Case(name, (centre,) + sides)
+
+
+def shielded(name, metal):
+    """A long line facing a wide line across a short narrow one.
+
+    The wide line and the long line overlap by 10.5 um at 0.56 um, and the narrow line
+    between them covers 9 um of that run.
+    """
+    wide = (metal, (0, 0, 12000, 12000))
+    narrow = (metal, (0, 12220, 9000, 12380))
+    long = (metal, (0, 12560, 10500, 12760))
+    return Case(name, (wide, narrow, long))
