@@ -23,3 +23,8 @@ def extracted(configuration, cell):
     )
     assert result.returncode == 0, result.stdout + result.stderr
     return subckt((ROOT / f"build/extracted/{cell}.spice").read_text(), cell)
+
+
+def capacitance_only(body, nets):
+    """True where the extracted body holds capacitors alone, each between two of nets."""
+    return bool(body) and all(line.upper().startswith("C") and sorted(line.split()[1:3]) == sorted(nets) for line in body)

@@ -8,7 +8,7 @@ from isecap.layout.devices import sky130 as mos
 from isecap.layout.draw import Painter
 from isecap.layout.draw import Box
 from tests import needs
-from tests.extraction import extracted, subckt
+from tests.extraction import capacitance_only, extracted, subckt
 from tests.layout_scan import labels, off_grid_points
 
 KIT = kits.get("sky130")
@@ -165,10 +165,7 @@ def test_extraction_keeps_the_two_rings_apart():
     # Stands in for signoff's lvs, which refuses a schematic with no device.
     ports, body = extracted("signoff/primitives_sky130.toml", "guard_ring")
     assert ports == ["VSS", "VDD"]
-    devices = [line for line in body if not line.upper().startswith("C")]
-    assert devices == []
-    for line in body:
-        assert sorted(line.split()[1:3]) == ["VDD", "VSS"]
+    assert capacitance_only(body, ports), body
 
 
 # RINGS IN THE DEVICE CELLS

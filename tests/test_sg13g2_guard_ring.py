@@ -7,7 +7,7 @@ from isecap.layout import guard_ring, transmission_gate
 from isecap.layout.devices import sg13g2 as device
 from isecap.layout.draw import Box, Painter
 from tests import needs
-from tests.extraction import extracted, subckt
+from tests.extraction import capacitance_only, extracted, subckt
 from tests.layout_scan import labels, off_grid_points
 
 pytestmark = pytest.mark.kit("sg13g2")
@@ -122,10 +122,7 @@ def test_extraction_keeps_the_two_rings_apart():
     # Stands in for signoff's lvs and the kit's LVS, which cannot compare a cell without devices.
     ports, body = extracted("signoff/primitives_sg13g2.toml", "guard_ring")
     assert sorted(ports) == ["VDD", "VSS"]
-    assert [line for line in body if not line.upper().startswith("C")] == []
-    assert body
-    for line in body:
-        assert sorted(line.split()[1:3]) == ["VDD", "VSS"]
+    assert capacitance_only(body, ports), body
 
 
 def test_geometry_check_reads_both_rings(tmp_path):
