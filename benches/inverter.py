@@ -5,17 +5,44 @@ import pathlib
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 
-SPAN = 0.3
 STEP = 0.01
 LOAD = 1.6e-12
 IBIAS = 5e-6
 SUPPLY_STEP = 0.01  # VDD step either side for dVM/dVDD
 
-# Roles of the core's devices, by the net on their gate
+
+@dataclass(frozen=True)
+class Model:
+    kind: str  # "n" or "p"
+    prefix: str  # of the device inside the kit's subcircuit, as ngspice names it
+    saturation: str  # the model's name for Vdsat
+    span: float  # output span of the kit, either side of VCOM
+
+
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": Model("n", "m", "vdsat", 0.3),
+    "sky130_fd_pr__pfet_01v8": Model("p", "m", "vdsat", 0.3),
+    "sg13_lv_nmos": Model("n", "n", "vdss", 0.2),
+    "sg13_lv_pmos": Model("p", "n", "vdss", 0.2),
+}
+
+# TOPOLOGIES
+# Ports of the core and of its mirror. The limited core tells its devices by the net on their
+# gate; the boosted core by its input G and its output N, and every other device there belongs
+# to the cascode amplifiers.
+PORTS = {
+    "limited": ["G", "N", "VBH", "VBP", "VBN", "VBF", "VDD", "VSS"],
+    "boosted": ["G", "N", "VBN", "VBP", "VDD", "VSS"],
+}
+BIASES = {"limited": ["VBH", "VBP", "VBN", "VBF"], "boosted": ["VBN", "VBP"]}
 GATES = {"VBH": "header", "VBP": "pcascode", "VBN": "ncascode", "VBF": "footer"}
 WORKING = ("pmos", "pcascode", "ncascode", "nmos")  # held to saturation over the span
-MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
+ROLES = {
+    "limited": ("header", "pmos", "pcascode", "ncascode", "nmos", "footer"),
+    "boosted": ("pmos", "pcascode", "ncascode", "nmos", "auxiliary"),
+}
 
 
 class BenchError(RuntimeError):
@@ -59,47 +86,100 @@ def subcircuit(text, name):
     return found
 
 
+class Core:
+    """The core's topology, its devices by role as (instance, model) and its kit's span."""
+
+    def __init__(self, topology, found, span, capacitors):
+        self.topology = topology
+        self.found = found
+        self.span = span
+        self.capacitors = capacitors  # (first net, second net, farads) of each capacitor
+
+    @property
+    def working(self):
+        return [(role, name, model) for role in WORKING for name, model in self.found[role]]
+
+    @property
+    def limits(self):
+        return [(role, name, model) for role in ("header", "footer") for name, model in self.found.get(role, [])]
+
+
 def roles(text):
-    """Instance names of the core's transistors, grouped by role."""
+    """The core as the netlist gives it: topology from its ports, roles from its connections."""
     ports, body = subcircuit(text, "cascode_inverter")
-    expected = ["G", "N", "VBH", "VBP", "VBN", "VBF", "VDD", "VSS"]
-    if ports != expected:
-        raise BenchError(f"cascode_inverter has ports {' '.join(ports)}, not {' '.join(expected)}")
-    found = {role: [] for role in ("header", "pmos", "pcascode", "ncascode", "nmos", "footer")}
+    topology = next((name for name, expected in PORTS.items() if ports == expected), None)
+    if topology is None:
+        raise BenchError(f"cascode_inverter has ports {' '.join(ports)}, which belong to no known core")
+    found = {role: [] for role in ROLES[topology]}
+    capacitors, spans = [], set()
     for line in body:
         words = line.split()
         first = words[0][0].lower()
-        if first in "cr":
+        if first == "r":
+            continue
+        if first == "c":
+            capacitors.append(capacitor(line))
             continue
         if first != "x":
             raise BenchError(f"unexpected line in cascode_inverter: {line}")
         models = [word for word in words if word.lower() in MODELS]
         if len(models) != 1 or words.index(models[0]) != 5:
             raise BenchError(f"unparsed device line in cascode_inverter: {line}")
-        kind = MODELS[models[0].lower()]
-        gate = words[2].upper()
+        model = MODELS[models[0].lower()]
+        spans.add(model.span)
+        drain, gate, source = (word.upper() for word in words[1:4])
         if gate == "G":
-            role = "nmos" if kind == "n" else "pmos"
-        elif gate in GATES:
+            role = "nmos" if model.kind == "n" else "pmos"
+        elif topology == "limited":
+            if gate not in GATES:
+                raise BenchError(f"device {words[0]} has its gate on {words[2]}, which is no bias or input")
             role = GATES[gate]
+        elif "N" in (drain, source):
+            role = "ncascode" if model.kind == "n" else "pcascode"
         else:
-            raise BenchError(f"device {words[0]} has its gate on {words[2]}, which is no bias or input")
-        expected_kind = {"header": "p", "pcascode": "p", "ncascode": "n", "footer": "n"}.get(role, kind)
-        if kind != expected_kind:
-            raise BenchError(f"device {words[0]} on {gate} is a {kind}fet")
+            role = "auxiliary"
+        expected_kind = {"header": "p", "pcascode": "p", "ncascode": "n", "footer": "n"}.get(role, model.kind)
+        if model.kind != expected_kind:
+            raise BenchError(f"device {words[0]} on {gate} is a {model.kind}fet")
         found[role].append((words[0].lower(), models[0].lower()))
     missing = [role for role, members in found.items() if not members]
     if missing:
         raise BenchError(f"cascode_inverter has no {', '.join(missing)} device")
-    return found
+    if len(spans) != 1:
+        raise BenchError("cascode_inverter mixes the devices of two kits")
+    return Core(topology, found, spans.pop(), capacitors)
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def capacitor(line):
+    words = line.split()
+    if len(words) < 4:
+        raise BenchError(f"unparsed capacitor line in cascode_inverter: {line}")
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)f?", words[3].lower())
+    if not match:
+        raise BenchError(f"unparsed capacitor value in cascode_inverter: {line}")
+    return words[1].upper(), words[2].upper(), float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def coupling(core, first, second):
+    """Capacitance between two nets of the extracted core, in F; None for a core without capacitors."""
+    if not core.capacitors:
+        return None
+    return sum(value for a, b, value in core.capacitors if {a, b} == {first, second})
 
 
 # DECK
-def probe(instance, model, parameter):
-    return f"@m.xdut.{instance}.m{model}[{parameter}]"
+def probe(path, instance, model, parameter):
+    """An operating-point value of a device inside instance path of the bench."""
+    kind = MODELS[model]
+    name = kind.saturation if parameter == "vdsat" else parameter
+    return f"@{kind.prefix}.{path}.{instance}.{kind.prefix}{model}[{name}]"
 
 
-def supplies(header, netlist, vdd, title):
+def supplies(header, netlist, core, vdd, title):
+    biases = " ".join(net.lower() for net in BIASES[core.topology])
     return [
         title,
         f".include {header}",
@@ -110,17 +190,22 @@ def supplies(header, netlist, vdd, title):
         f"vsupply vdd 0 dc {vdd}",
         "vmirror vdd mirror_supply dc 0",
         f"ibias mirror_supply ibias dc {IBIAS}",
-        "xmirror ibias vbh vbp vbn vbf mirror_supply 0 bias_mirror",
+        f"xmirror ibias {biases} mirror_supply 0 bias_mirror",
         "",
     ]
 
 
-def sweep_deck(header, netlist, found, vdd):
-    lines = supplies(header, netlist, vdd, "inverter bench, output swept over the span")
+def instance(core, name, g, n, supply, biases=None):
+    nets = biases or [net.lower() for net in BIASES[core.topology]]
+    return f"{name} {g} {n} {' '.join(nets)} {supply} 0 cascode_inverter"
+
+
+def sweep_deck(header, netlist, core, vdd):
+    lines = supplies(header, netlist, core, vdd, "inverter bench, output swept over the span")
     lines += [
         "* CORE UNDER TEST, with the integrator's load",
         "vcore vdd core_supply dc 0",
-        "xdut g n vbh vbp vbn vbf core_supply 0 cascode_inverter",
+        instance(core, "xdut", "g", "n", "core_supply"),
         f"cload n 0 {LOAD}",
         "",
         "* DC SERVO ON THE INPUT",
@@ -137,19 +222,17 @@ def sweep_deck(header, netlist, found, vdd):
         ".control",
         "set numdgt=10",
     ]
-    levels = round(2 * SPAN / STEP) + 1
-    working = [(role, name, model) for role in WORKING for name, model in found[role]]
-    limits = [(role, name, model) for role in ("header", "footer") for name, model in found[role]]
+    levels = round(2 * core.span / STEP) + 1
     lines += [
         "let index = 0",
         f"while index < {levels}",
-        f"  let level = {-SPAN} + index * {STEP}",
+        f"  let level = {-core.span} + index * {STEP}",
         f"  alter vtarget dc = {vdd / 2} + level",
         "  op",
     ]
     fields = ["$&level", "$&v(g)", "$&v(n)", "$&i(vcore)"]
-    for role, name, model in working + limits:
-        vds, vdsat = probe(name, model, "vds"), probe(name, model, "vdsat")
+    for role, name, model in core.working + core.limits:
+        vds, vdsat = probe("xdut", name, model, "vds"), probe("xdut", name, model, "vdsat")
         lines.append(f"  let margin_{name} = abs({vds}) - abs({vdsat})")
         fields.append(f"$&margin_{name}")
     # Each analysis opens a new plot, so the gain at 10 Hz is carried to the echo as text.
@@ -171,14 +254,20 @@ def sweep_deck(header, netlist, found, vdd):
     return "\n".join(lines)
 
 
-def trip_deck(header, netlist, found, vdd):
-    lines = supplies(header, netlist, vdd, "inverter bench, trip point")
+def trip_deck(header, netlist, core, vdd):
+    lines = supplies(header, netlist, core, vdd, "inverter bench, trip point")
     lines += [
-        "* TRIP POINT, and the natural current with header and footer fully on",
+        "* TRIP POINT",
         "vtrip vdd trip_supply dc 0",
-        "xtrip trip trip vbh vbp vbn vbf trip_supply 0 cascode_inverter",
-        "vnatural vdd natural_supply dc 0",
-        "xnatural natural natural 0 vbp vbn vdd natural_supply 0 cascode_inverter",
+        instance(core, "xtrip", "trip", "trip", "trip_supply"),
+    ]
+    if core.limits:
+        lines += [
+            "* and the natural current with header and footer fully on",
+            "vnatural vdd natural_supply dc 0",
+            instance(core, "xnatural", "natural", "natural", "natural_supply", ["0", "vbp", "vbn", "vdd"]),
+        ]
+    lines += [
         "",
         ".options reltol=1e-6 vntol=1e-7 gmin=1e-15",
         ".control",
@@ -187,17 +276,20 @@ def trip_deck(header, netlist, found, vdd):
         f"let vm_supply = (v(trip)[2] - v(trip)[0]) / {2 * SUPPLY_STEP}",
         "let vm = v(trip)[1]",
         "let trip_current = i(vtrip)[1]",
-        "let natural_current = i(vnatural)[1]",
         "let mirror_current = i(vmirror)[1]",
-        'echo "trip $&vm $&vm_supply $&trip_current $&natural_current $&mirror_current"',
-        "op",
+        'echo "trip $&vm $&vm_supply $&trip_current $&mirror_current"',
     ]
-    for role in ("header", "footer"):
-        name, model = found[role][0]
-        vds, vdsat = (f"@m.xtrip.{name}.m{model}[{parameter}]" for parameter in ("vds", "vdsat"))
-        lines.append(f"let {role}_margin = abs({vds}) - abs({vdsat})")
-    lines += ['echo "limits $&header_margin $&footer_margin"', 'echo "bias $&v(vbh) $&v(vbp) $&v(vbn) $&v(vbf)"']
-    lines += [".endc", ".end", ""]
+    if core.limits:
+        lines += ["let natural_current = i(vnatural)[1]", 'echo "natural $&natural_current"', "op"]
+        for role in ("header", "footer"):
+            name, model = core.found[role][0]
+            vds, vdsat = (probe("xtrip", name, model, parameter) for parameter in ("vds", "vdsat"))
+            lines.append(f"let {role}_margin = abs({vds}) - abs({vdsat})")
+        lines.append('echo "limits $&header_margin $&footer_margin"')
+    else:
+        lines.append("op")
+    biases = " ".join(f"$&v({net.lower()})" for net in BIASES[core.topology])
+    lines += [f'echo "bias {biases}"', ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -218,10 +310,10 @@ def numbers(line, tag, count):
     return values
 
 
-def figures(output, working, limits):
+def figures(output, working, limits, span, vdd, biases):
     """Figures from the echoed lines of one run, whose point lines carry the margins of the
     working devices and then of the header and footer."""
-    points, small, trip, limiters, bias = [], [], None, None, None
+    points, small, trip, natural, limiters, bias = [], [], None, None, None, None
     for line in output.splitlines():
         tag = line.split()[0] if line.split() else ""
         if tag == "point":
@@ -229,26 +321,30 @@ def figures(output, working, limits):
         elif tag == "small_signal":
             small.append(numbers(line, "small_signal", 3))
         elif tag == "trip":
-            trip = numbers(line, "trip", 5)
+            trip = numbers(line, "trip", 4)
+        elif tag == "natural":
+            natural = numbers(line, "natural", 1)
         elif tag == "limits":
             limiters = numbers(line, "limits", 2)
         elif tag == "bias":
-            bias = numbers(line, "bias", 4)
+            bias = numbers(line, "bias", len(biases))
 
-    levels = round(2 * SPAN / STEP) + 1
+    levels = round(2 * span / STEP) + 1
     if len(points) != levels or len(small) != levels:
         raise BenchError(f"{len(points)} operating points and {len(small)} AC runs, not {levels} of each")
-    if trip is None or limiters is None or bias is None:
+    if trip is None or bias is None:
         raise BenchError("no trip point in the output")
+    if limits and (natural is None or limiters is None):
+        raise BenchError("no natural current or limit margins in the output of a limited core")
     for point, signal in zip(points, small):
         if abs(point[0] - signal[0]) > STEP / 100:
             raise BenchError(f"the AC run at {signal[0]} V does not follow the point at {point[0]} V")
 
     offsets = [point[0] for point in points]
-    expected = [-SPAN + index * STEP for index in range(levels)]
+    expected = [-span + index * STEP for index in range(levels)]
     if any(abs(a - b) > STEP / 100 for a, b in zip(offsets, expected)):
         raise BenchError("the output levels are not the 10 mV grid over the span")
-    vcom = points[levels // 2][2]
+    vcom = vdd / 2
     for point in points:
         if abs(point[2] - (vcom + point[0])) > 1e-3:
             raise BenchError(f"the servo left N at {point[2]} V against {vcom + point[0]} V")
@@ -263,8 +359,8 @@ def figures(output, working, limits):
     margins = [point[4 : 4 + working] for point in points]
     worst_level = min(range(levels), key=lambda index: min(margins[index]))
 
-    vm, vm_supply, trip_current, natural_current, mirror_current = trip
-    return {
+    vm, vm_supply, trip_current, mirror_current = trip
+    values = {
         "levels": levels,
         "gain_min_db": 20 * math.log10(gains[lowest]),
         "gain_min_offset_mv": 1000 * offsets[lowest],
@@ -275,19 +371,17 @@ def figures(output, working, limits):
         "gm_min_offset_mv": 1000 * offsets[weakest],
         "core_max_ua": 1e6 * max(currents),
         "vm_v": vm,
+        "vm_offset_mv": 1000 * (vm - vcom),
         "vm_supply": vm_supply,
         "trip_ua": 1e6 * trip_current,
-        "natural_ua": 1e6 * natural_current,
-        "header_margin_mv": 1000 * limiters[0],
-        "footer_margin_mv": 1000 * limiters[1],
         "mirror_ua": 1e6 * mirror_current,
-        "vbh_v": bias[0],
-        "vbp_v": bias[1],
-        "vbn_v": bias[2],
-        "vbf_v": bias[3],
         "sat_margin_mv": 1000 * min(margins[worst_level]),
         "sat_margin_offset_mv": 1000 * offsets[worst_level],
     }
+    if limits:
+        values.update(natural_ua=1e6 * natural[0], header_margin_mv=1000 * limiters[0], footer_margin_mv=1000 * limiters[1])
+    values.update({f"{net.lower()}_v": level for net, level in zip(biases, bias)})
+    return values
 
 
 # RUN
@@ -303,15 +397,13 @@ def main():
     netlist = pathlib.Path(environment("SIGNOFF_NETLIST"))
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    found = roles(netlist.read_text())
-    working = sum(len(found[role]) for role in WORKING)
-    limits = len(found["header"]) + len(found["footer"])
+    core = roles(netlist.read_text())
 
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(spiceinit(core, folder))
     outputs = []
     for name, build in (("sweep", sweep_deck), ("trip", trip_deck)):
         path = folder / f"inverter_{name}.sp"
-        path.write_text(build(header, netlist, found, vdd))
+        path.write_text(build(header, netlist, core, vdd))
         result = subprocess.run(
             ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800,
             env=dict(os.environ, OMP_NUM_THREADS="1"),
@@ -322,9 +414,28 @@ def main():
             raise BenchError(f"ngspice failed (exit {result.returncode}), see {log}")
         outputs.append(result.stdout)
 
-    values = figures("\n".join(outputs), working, limits)
+    values = figures("\n".join(outputs), len(core.working), len(core.limits), core.span, vdd, BIASES[core.topology])
+    # The extracted core gives the capacitance from G to N; a schematic has none to give.
+    coupled = coupling(core, "G", "N")
+    if coupled is not None:
+        values["c_gn_ff"] = 1e15 * coupled
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+
+
+def spiceinit(core, folder):
+    """The bench's .spiceinit: what signoff left in the folder, the SKY130 models' HSPICE
+    mode, and the compiled SG13G2 models when signoff left none."""
+    path = folder / ".spiceinit"
+    lines = path.read_text().splitlines() if path.exists() else []
+    models = {model for members in core.found.values() for _, model in members}
+    if any(model.startswith("sky130_") for model in models):
+        lines.append("set ngbehavior=hsa")
+    if any(model.startswith("sg13_") for model in models) and not any(line.startswith("osdi") for line in lines):
+        root = pathlib.Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines += [f"osdi {root / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines.append("set num_threads=1")
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":

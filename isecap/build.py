@@ -7,7 +7,7 @@ from isecap.cli import Parser
 
 CELLS = {
     "sky130": ["guard_ring", "cap_array", "transmission_gate", "cascode_inverter", "bias_mirror"],
-    "sg13g2": ["guard_ring", "cap_array", "transmission_gate"],
+    "sg13g2": ["guard_ring", "cap_array", "transmission_gate", "cascode_inverter", "bias_mirror"],
 }
 
 

@@ -24,8 +24,8 @@ def subckt_ports(text, name):
 # CASCODE INVERTER
 def test_core_ports_and_stack():
     text = cascode_inverter.netlist("sky130")
-    assert subckt_ports(text, "cascode_inverter") == list(cascode_inverter.PORTS)
-    entries = list(cascode_inverter.devices(cascode_inverter.DEFAULT))
+    assert subckt_ports(text, "cascode_inverter") == list(cascode_inverter.PORTS["limited"])
+    entries = list(cascode_inverter.devices(cascode_inverter.DEFAULTS["sky130"]))
     chain = {}
     for name, kind, drain, gate, source, body, width, length in entries:
         chain[name.rstrip("0123456789")] = (drain, gate, source)
@@ -39,9 +39,9 @@ def test_core_ports_and_stack():
 
 
 def test_core_draws_one_finger_per_device_entry():
-    params = cascode_inverter.DEFAULT
+    params = cascode_inverter.DEFAULTS["sky130"]
     entries = list(cascode_inverter.devices(params))
-    assert len(entries) == sum(getattr(params, name).fingers for name in cascode_inverter.NAMES)
+    assert len(entries) == sum(getattr(params, name).fingers for name in cascode_inverter.device_names("limited"))
 
 
 @pytest.mark.parametrize(
@@ -53,17 +53,20 @@ def test_core_draws_one_finger_per_device_entry():
         ({"nmos": {"width": 4, "length": 1, "fingers": 0}}, "fingers"),
         ({"nmos": {"width": 4, "length": 1, "depth": 2}}, "unknown"),
         ({"header": "wide"}, "Device"),
+        ({"topology": "folded"}, "topology"),
+        ({"limit": None}, "limit"),
+        ({"follower_n": Device(8, 1, 1)}, "no follower_n"),
     ],
 )
 def test_bad_core_parameters(change, message):
-    values = {name: getattr(cascode_inverter.DEFAULT, name) for name in ("limit",) + cascode_inverter.NAMES}
+    values = {name: getattr(cascode_inverter.DEFAULTS["sky130"], name) for name in ("topology", "limit") + cascode_inverter.device_names("limited")}
     values.update(change)
     with pytest.raises(ValueError, match=message):
         cascode_inverter.CascodeInverterParams(**values)
 
 
 def test_finger_below_the_kit_minimum_is_refused():
-    values = {name: getattr(cascode_inverter.DEFAULT, name) for name in ("limit",) + cascode_inverter.NAMES}
+    values = {name: getattr(cascode_inverter.DEFAULTS["sky130"], name) for name in ("topology", "limit") + cascode_inverter.device_names("limited")}
     values["ncascode"] = Device(0.4, 1, 2)
     with pytest.raises(ValueError, match="minimum"):
         cascode_inverter.netlist("sky130", values)
@@ -80,23 +83,23 @@ def core():
 
 
 def test_core_layout_pins_and_grid(core):
-    assert labels(core) == set(cascode_inverter.PORTS)
+    assert labels(core) == set(cascode_inverter.PORTS["limited"])
     assert off_grid_points(core.layout) == []
 
 
 def test_core_layout_draws_every_finger(core):
     poly = core.cell.shapes(core.index("poly"))
-    params = cascode_inverter.DEFAULT
-    fingers = sum(getattr(params, name).fingers for name in cascode_inverter.NAMES)
+    params = cascode_inverter.DEFAULTS["sky130"]
+    fingers = sum(getattr(params, name).fingers for name in cascode_inverter.device_names("limited"))
     # One poly finger per device finger, and one gate bar per row
-    assert poly.size() == fingers + len(cascode_inverter.NAMES)
+    assert poly.size() == fingers + len(cascode_inverter.device_names("limited"))
 
 
 # BIAS MIRROR
 def test_mirror_ports_and_ties():
     text = bias_mirror.netlist("sky130")
-    assert subckt_ports(text, "bias_mirror") == list(bias_mirror.PORTS)
-    branches = {name: (kind, drain, gate, source) for name, kind, drain, gate, source, _ in bias_mirror.branches(bias_mirror.DEFAULT)}
+    assert subckt_ports(text, "bias_mirror") == list(bias_mirror.PORTS["limited"])
+    branches = {name: (kind, drain, gate, source) for name, kind, drain, gate, source, _ in bias_mirror.branches(bias_mirror.DEFAULTS["sky130"])}
     assert branches["reference"][1:3] == ("IBIAS", "IBIAS")
     assert branches["pdiode"][1:3] == ("VBH", "VBH")
     assert branches["tie"] == ("p", "VBF", "VSS", "VDD")  # the footer is driven fully on
@@ -115,7 +118,7 @@ def test_mirror_for_a_limiting_footer():
     branches = {name: (kind, drain, gate, source) for name, kind, drain, gate, source, _ in bias_mirror.branches(params)}
     assert branches["fdiode"][1:3] == ("VBF", "VBF")
     assert branches["tie"] == ("n", "VBH", "VDD", "VSS")  # the header is driven fully on
-    assert labels(mirror_layout.draw("sky130", params)) == set(bias_mirror.PORTS)
+    assert labels(mirror_layout.draw("sky130", params)) == set(bias_mirror.PORTS["limited"])
 
 
 def test_footer_mirror_needs_its_diode():
@@ -128,7 +131,7 @@ def test_footer_mirror_needs_its_diode():
 
 def test_mirror_layout_pins_and_grid():
     painter = mirror_layout.draw("sky130")
-    assert labels(painter) == set(bias_mirror.PORTS)
+    assert labels(painter) == set(bias_mirror.PORTS["limited"])
     assert off_grid_points(painter.layout) == []
 
 

@@ -40,7 +40,8 @@ def output(gains=None, unity=None, margins=None, currents=None, working=3, limit
         lines.append("point " + " ".join(f"{value:.9g}" for value in point))
         lines.append(f"small_signal {level:.9g} {gains[index]:.9g} {unity[index]:.9g}")
     lines += [
-        "trip 0.65 0.03 1.8e-05 5e-05 2e-05",
+        "trip 0.65 0.03 1.8e-05 2e-05",
+        "natural 5e-05",
         "limits 0.05 -0.8",
         "bias 0.8 0.33 0.99 1.8",
     ]
@@ -52,7 +53,7 @@ def output(gains=None, unity=None, margins=None, currents=None, working=3, limit
 
 
 def figures(text, working=3, limits=2):
-    return bench.figures(text, working, limits)
+    return bench.figures(text, working, limits, 0.3, 1.8, bench.BIASES["limited"])
 
 
 def dipped(index, low):
@@ -140,8 +141,28 @@ def test_largest_current_either_way(first, second):
     assert values["core_max_ua"] > row("inverter_current")["max"]
 
 
+# TRIP POINT AGAINST VCOM
+@pytest.mark.parametrize("vm, inside", [(0.9 + 0.1005, False), (0.9 + 0.0995, True), (0.9 - 0.0995, True), (0.9 - 0.1005, False)])
+def test_trip_point_just_either_side_of_the_window(vm, inside):
+    values = figures(output().replace("trip 0.65 ", f"trip {vm!r} "))
+    assert values["vm_offset_mv"] == pytest.approx(1000 * (vm - 0.9))
+    assert (abs(values["vm_offset_mv"]) <= 100) == inside
+
+
+def test_limited_core_needs_its_natural_current():
+    with pytest.raises(bench.BenchError):
+        figures(output(drop="natural"))
+
+
+def test_boosted_core_prints_no_limit_figures():
+    text = "\n".join(line for line in output(limits=0).splitlines() if not line.startswith(("natural", "limits", "bias")))
+    values = bench.figures(text + "\nbias 0.45 0.38", 3, 0, 0.3, 1.8, bench.BIASES["boosted"])
+    assert "header_margin_mv" not in values and "natural_ua" not in values
+    assert values["vbn_v"] == pytest.approx(0.45) and values["vbp_v"] == pytest.approx(0.38)
+
+
 # MISSING OR GARBLED OUTPUT
-@pytest.mark.parametrize("tag", ["point", "small_signal", "trip", "limits", "bias"])
+@pytest.mark.parametrize("tag", ["point", "small_signal", "trip", "natural", "limits", "bias"])
 def test_missing_lines_fail(tag):
     with pytest.raises(bench.BenchError):
         figures(output(drop=tag))
@@ -178,9 +199,10 @@ def cells():
 def test_roles_of_the_generated_core():
     from isecap.circuits import cascode_inverter
 
-    found = bench.roles(cells())
-    for name in cascode_inverter.NAMES:
-        assert len(found[name]) == getattr(cascode_inverter.DEFAULT, name).fingers
+    core = bench.roles(cells())
+    assert core.topology == "limited" and core.span == 0.3
+    for name in cascode_inverter.device_names("limited"):
+        assert len(core.found[name]) == getattr(cascode_inverter.DEFAULTS["sky130"], name).fingers
 
 
 EXTRACTED = """\
@@ -197,9 +219,9 @@ C0 N VSS 1f
 
 
 def test_roles_of_an_extracted_core():
-    found = bench.roles(EXTRACTED)
-    assert found["nmos"] == [("x4", "sky130_fd_pr__nfet_01v8")]
-    assert found["header"] == [("x0", "sky130_fd_pr__pfet_01v8")]
+    core = bench.roles(EXTRACTED)
+    assert core.found["nmos"] == [("x4", "sky130_fd_pr__nfet_01v8")]
+    assert core.found["header"] == [("x0", "sky130_fd_pr__pfet_01v8")]
 
 
 @pytest.mark.parametrize(
@@ -217,6 +239,73 @@ def test_roles_of_an_extracted_core():
 def test_bad_netlists_fail(change):
     with pytest.raises(bench.BenchError):
         bench.roles(EXTRACTED.replace(*change))
+
+
+# CAPACITANCE FROM G TO N
+@pytest.mark.parametrize("nets", ["G N", "N G"])
+def test_g_to_n_sums_every_capacitor_either_way_round(nets):
+    text = EXTRACTED.replace("C0 N VSS 1f", f"C0 N VSS 1f\nC1 {nets} 0.03f\nC2 G N 2.5e-17\nC3 G VSS 5f")
+    assert bench.coupling(bench.roles(text), "G", "N") == pytest.approx(0.055e-15)
+
+
+@pytest.mark.parametrize("value, farads", [("4.75e-18", 4.75e-18), ("0.02f", 2e-17), ("0.02fF", 2e-17), ("1p", 1e-12)])
+def test_capacitor_values(value, farads):
+    assert bench.capacitor(f"C9 G N {value}")[2] == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("line", ["C9 G N", "C9 G N 0.0.2f", "C9 G N 2x"])
+def test_garbled_capacitor_fails(line):
+    with pytest.raises(bench.BenchError):
+        bench.roles(EXTRACTED.replace("C0 N VSS 1f", line))
+
+
+def test_schematic_core_gives_no_coupling():
+    assert bench.coupling(bench.roles(EXTRACTED.replace("C0 N VSS 1f\n", "")), "G", "N") is None
+
+
+def test_extracted_core_without_g_to_n_capacitor_reads_zero():
+    assert bench.coupling(bench.roles(EXTRACTED), "G", "N") == 0
+
+
+BOOSTED = """\
+.subckt cascode_inverter G N VBN VBP VDD VSS
+X0 N a b VDD sg13_lv_pmos w=8u l=1u
+X1 b G VDD VDD sg13_lv_pmos w=3u l=1u
+X2 VSS c d VDD sg13_lv_pmos w=8u l=1u
+X3 d VBP VDD VDD sg13_lv_pmos w=1u l=8u
+X4 e VBP VDD VDD sg13_lv_pmos w=1u l=3u
+X5 a f VDD VDD sg13_lv_pmos w=3u l=4u
+X6 N e c VSS sg13_lv_nmos w=8u l=2u
+X7 c G VSS VSS sg13_lv_nmos w=1u l=1u
+X8 e d VSS VSS sg13_lv_nmos w=1u l=12u
+X9 VDD b f VSS sg13_lv_nmos w=4u l=1u
+X10 f VBN VSS VSS sg13_lv_nmos w=1u l=8u
+X11 a VBN VSS VSS sg13_lv_nmos w=1u l=8u
+Cw0 G N 4.75e-18
+.ends
+"""
+
+
+def test_roles_of_an_extracted_boosted_core():
+    core = bench.roles(BOOSTED)
+    assert core.topology == "boosted" and core.span == 0.2
+    assert core.found["pmos"] == [("x1", "sg13_lv_pmos")] and core.found["nmos"] == [("x7", "sg13_lv_nmos")]
+    assert core.found["pcascode"] == [("x0", "sg13_lv_pmos")] and core.found["ncascode"] == [("x6", "sg13_lv_nmos")]
+    assert len(core.found["auxiliary"]) == 8 and core.limits == []
+    assert bench.probe("xdut", "x7", "sg13_lv_nmos", "vdsat") == "@n.xdut.x7.nsg13_lv_nmos[vdss]"
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        ("X6 N e c VSS", "X6 M e c VSS"),  # no NMOS cascode on N
+        ("X0 N a b VDD sg13_lv_pmos", "X0 N a b VDD sky130_fd_pr__pfet_01v8"),  # two kits
+        ("G N VBN VBP VDD VSS", "G N VBN VBP VDD"),  # ports
+    ],
+)
+def test_bad_boosted_netlists_fail(change):
+    with pytest.raises(bench.BenchError):
+        bench.roles(BOOSTED.replace(*change))
 
 
 # AGAINST A SECOND SIMULATION
@@ -298,7 +387,7 @@ def test_gm_against_the_working_input_device(schematic_run):
     folder, values = schematic_run
     from isecap.circuits import cascode_inverter
 
-    fingers = cascode_inverter.DEFAULT.nmos.fingers
+    fingers = cascode_inverter.DEFAULTS["sky130"].nmos.fingers
     level = values["gm_min_offset_mv"] / 1000
     probes = "\n".join(
         f"let gm{index} = @m.xdut.xnmos{index}.msky130_fd_pr__nfet_01v8[gm]" for index in range(fingers)

@@ -1,8 +1,7 @@
 from dataclasses import dataclass
 
 from isecap import kits
-from isecap.layout import guard_ring
-from isecap.layout.devices import sky130 as mos
+from isecap.layout import devices
 from isecap.layout.draw import Box, Painter, bounding
 
 ROW_GAP = 400  # between device outlines, which include their implants, so above the implant space
@@ -21,48 +20,26 @@ class Row:
     source: str
 
 
-class _Vias(mos.Vias):
-    """Via1 as in the devices, and via2 with a square landing on both metals."""
+def draw(painter, rows, ports, supply="VDD", ground="VSS", right=()):
+    """Draw PMOS rows over NMOS rows, each net on a metal2 strap per row and a metal3 trunk.
 
-    def __init__(self, painter):
-        super().__init__(painter)
-        kit = painter.kit
-        self.via2 = kit.rule("via2.size")
-        self.via2_enclosure = max(kit.rule("via2.met2_enclosure"), kit.rule("via2.met3_enclosure"))
-        self.via2_pad = self.via2 + 2 * self.via2_enclosure
-
-    def via1(self, x, y, met1_axis):
-        """A via1 with its lower left corner at (x, y). met2 takes the long pad along x."""
-        self.place(x, y, met1_axis, "h")
-
-    def via2_at(self, centre_x, centre_y):
-        half = self.via2 // 2
-        cut = Box(centre_x - half, centre_y - half, centre_x + half, centre_y + half)
-        self.painter.rect("via2", *cut.tuple())
-        pad = cut.grow(self.via2_enclosure)
-        self.painter.rect("met2", *pad.tuple())
-        self.painter.rect("met3", *pad.tuple())
-
-
-def draw(painter, rows, ports, supply="VDD", ground="VSS"):
-    """Draw PMOS rows over NMOS rows, each net on a met2 strap per row and a met3 trunk on the left.
-
-    Every port is labelled on its trunk.
+    The trunks sit left of the devices, except those of the nets in right. Every port is
+    labelled on its trunk.
     """
     kit = painter.kit
-    vias = _Vias(painter)
-    met2_space = kit.rule("met2.space")
-    met3_space = max(kit.rule("met3.space"), kit.rule("met3.wide_space"))
-    trunk_width = max(kit.rule("met3.width"), vias.via2_pad)
-    trunk_pitch = trunk_width + met3_space
-    strap = vias.via2_pad  # every met2 strap is as tall as a via2 landing
-    # The source strap sits a strap space above the gate strap, and the drain strap as far below the top.
-    gate_centre = -(mos.GATE_MET1_NEAR + mos.GATE_MET1_FAR) // 2
-    source_centre = gate_centre + strap + met2_space
-    for row in rows:
-        if row.width - 2 * source_centre - strap < met2_space:
-            raise ValueError(f"row {row.name} is {row.width} nm wide, too narrow for its source and drain straps")
+    device = devices.for_kit(kit)
+    metal1, metal2, metal3 = device.METALS
+    grid = kit.grid_nm
+    wire = device.WIRE  # straps, trunks and via2 landings
+    strap_space = kit.rule(f"{metal2}.space")
+    trunk_space = device.TRUNK_SPACE
+    trunk_pitch = wire + trunk_space
+    via1 = kit.rule("via1.size")
+    landing = via1 // 2 + kit.rule(f"via1.{metal2}_enclosure")  # half a via1 landing along its strap
 
+    # NETS
+    if isinstance(right, str):
+        raise ValueError(f"right is a sequence of net names, not the string {right!r}")
     nets = []
     for row in rows:
         for net in (row.source, row.drain, row.gate):
@@ -74,101 +51,153 @@ def draw(painter, rows, ports, supply="VDD", ground="VSS"):
     missing = [port for port in ports if port not in nets]
     if missing:
         raise ValueError(f"no device or tap reaches port {', '.join(missing)}")
+    unknown = [net for net in right if net not in nets]
+    if unknown:
+        raise ValueError(f"no device or tap reaches net {', '.join(unknown)}, so it has no trunk on the right")
+    left_nets = [net for net in nets if net not in right]
+    right_nets = [net for net in nets if net in right]
 
-    # TRUNKS
-    # One met3 trunk per net, left of the devices. Straps run out to them over the gap.
-    x0 = len(nets) * trunk_pitch + met3_space + vias.end
-    trunk_x = {net: index * trunk_pitch + trunk_width // 2 for index, net in enumerate(nets)}
-    trunk_x = {net: x - x % 5 for net, x in trunk_x.items()}
+    # STRAP LEVELS
+    # Each device is first drawn alone, with its diffusion at the origin. The source strap sits a
+    # strap space above the gate strap, and the drain strap as far below the top.
+    shapes = [device.mos(Painter.new(kit, "scratch"), row.kind, row.width, row.length, row.fingers) for row in rows]
+    levels = []
+    for row, shape in zip(rows, shapes):
+        gate_centre = (shape.gate.y1 + shape.gate.y2) // 2
+        source_centre = gate_centre + wire + strap_space
+        source_centre -= source_centre % grid
+        if row.width - 2 * source_centre - wire < strap_space:
+            raise ValueError(f"row {row.name} is {row.width} nm wide, too narrow for its source and drain straps")
+        levels.append(source_centre)
+
+    # LEFT TRUNKS
+    # One metal3 trunk per net, the first net farthest out. Straps run out to them over the gap.
+    x0 = len(left_nets) * trunk_pitch + trunk_space + kit.rule(f"via1.{metal1}_enclosure")
+    trunk_x = {net: index * trunk_pitch + wire // 2 for index, net in enumerate(left_nets)}
+    trunk_x = {net: x - x % grid for net, x in trunk_x.items()}
     reach = {net: [] for net in nets}
 
-    def run_to_trunk(net, y_centre, x_end):
-        left = trunk_x[net] - vias.via2_pad // 2
-        painter.rect("met2", left, y_centre - strap // 2, x_end, y_centre + strap // 2)
-        vias.via2_at(trunk_x[net], y_centre)
+    # A strap that is no more than its via landings still keeps the metal2 minimum area.
+    shortest_strap = -(-kit.rule(f"{metal2}.area", 0) // wire)
+    shortest_strap += -shortest_strap % grid
+
+    def run_to_trunk(net, y_centre, x_near):
+        """A metal2 strap from x_near, the device end of the strap, to the trunk of net."""
+        x = trunk_x[net]
+        if net in right:
+            x_near = min(x_near, x - wire // 2 + wire - shortest_strap)
+            box = Box(x_near, y_centre - wire // 2, x - wire // 2 + wire, y_centre + wire // 2)
+        else:
+            x_near = max(x_near, x - wire // 2 + shortest_strap)
+            box = Box(x - wire // 2, y_centre - wire // 2, x_near, y_centre + wire // 2)
+        painter.rect(metal2, *box.tuple())
+        device.via2(painter, x, y_centre)
         reach[net].append(y_centre)
 
     # FLOORPLAN, top down
     # The PMOS rows sit in an n+ ring on the supply, filled with n-well, and the NMOS rows
     # in a p+ ring on the ground.
-    margin = guard_ring.MARGIN
+    margin = device.ring_margin()
+    ring_width = device.ring_width()
     groups = [
-        ([row for row in rows if row.kind == "p"], "n", supply),
-        ([row for row in rows if row.kind == "n"], "p", ground),
+        ([index for index, row in enumerate(rows) if row.kind == "p"], "n", supply),
+        ([index for index, row in enumerate(rows) if row.kind == "n"], "p", ground),
     ]
-    placed = []
+    placed = [None] * len(rows)
     rings = []
     top = 0
     for group, kind, net in groups:
         if not group:
             continue
-        opening_top = top - guard_ring.REACH[kind] - guard_ring.WIDTH
+        opening_top = top - device.ring_reach(kind) - ring_width
         y = opening_top - margin
         outlines = []
-        for row in group:
-            outline = mos.outline(row.kind, row.width, row.length, row.fingers)
+        for index in group:
+            row, outline = rows[index], shapes[index].outline
             bottom = y - outline.y2  # diffusion origin, so that the outline top sits at y
-            device = mos.mos(painter, row.kind, row.width, row.length, row.fingers, x0, bottom, "bottom")
-            placed.append((row, device))
-            outlines.append(device.outline)
+            placed[index] = device.mos(painter, row.kind, row.width, row.length, row.fingers, x0, bottom, "bottom")
+            outlines.append(placed[index].outline)
             y = bottom + outline.y1 - ROW_GAP
         extent = bounding(outlines)
         opening = Box(extent.x1 - margin, extent.y1 - margin, extent.x2 + margin, opening_top)
-        ring = guard_ring.place(painter, kind, opening)
+        ring = device.ring(painter, kind, opening)
         if ring.well:
-            painter.rect("nwell", *ring.well.tuple())
+            device.n_well(painter, ring)
         rings.append((net, ring))
-        top = ring.extent.y1 - NWELL_PTAP_GAP
+        top = ring.tap.y1 - device.ring_reach(kind) - NWELL_PTAP_GAP
+
+    # RIGHT TRUNKS
+    # Mirror the left ones about the devices, the first net again farthest out.
+    right_edge = max(item.diff.x2 for item in placed)
+    right_x0 = right_edge + 2 * trunk_space + kit.rule(f"via1.{metal1}_enclosure")
+    right_x0 += -right_x0 % grid
+    for index, net in enumerate(reversed(right_nets)):
+        x = right_x0 + index * trunk_pitch + wire // 2
+        trunk_x[net] = x - x % grid
 
     # STRAPS
-    for row, device in placed:
-        low = device.diff.y1 + source_centre - vias.size // 2
-        high = device.diff.y2 - source_centre - vias.size // 2
-        for net, columns, via_y in ((row.source, device.sources, low), (row.drain, device.drains, high)):
-            for column in columns:
-                vias.via1(column.x1 + vias.side, via_y, "v")
-            run_to_trunk(net, via_y + vias.size // 2, columns[-1].x2 + vias.end - vias.side)
-        gate = device.gate
-        gate_via_y = (gate.y1 + gate.y2) // 2 - vias.size // 2
-        gate_via_y -= gate_via_y % 5
-        vias.via1(gate.x1 + vias.end, gate_via_y, "h")
-        run_to_trunk(row.gate, gate_via_y + vias.size // 2, gate.x1 + vias.end + vias.size + vias.end)
+    # A strap to a right trunk starts at the first column, and a gate strap leaves from the
+    # right end of its gate bar.
+    for row, item, level in zip(rows, placed, levels):
+        for net, columns, y in ((row.source, item.sources, item.diff.y1 + level), (row.drain, item.drains, item.diff.y2 - level)):
+            xs = [device.land(painter, column, y) for column in columns]
+            if net in right:
+                run_to_trunk(net, y, min(xs) - landing)
+            else:
+                run_to_trunk(net, y, max(xs) + landing)
+        gate = item.gate
+        if row.gate in right:
+            x, y = device.gate_via(painter, Box(gate.x2 - 2 * landing, gate.y1, gate.x2, gate.y2))
+            run_to_trunk(row.gate, y, x - landing)
+        else:
+            x, y = device.gate_via(painter, gate)
+            run_to_trunk(row.gate, y, x + landing)
 
-    # Each ring reaches its trunk by a met1 stub from the left ends of its top and bottom sides.
+    # RING TAPS
+    # Each ring reaches its trunk by a metal1 stub from the ends of its top and bottom sides
+    # on the trunk's side.
     for net, ring in rings:
+        x = trunk_x[net]
         for side in ring.sides[:2]:
             centre_y = (side.y1 + side.y2) // 2
-            centre_y -= centre_y % 5
-            via_x = trunk_x[net] - vias.size // 2
-            via_x -= via_x % 5
-            left = min(trunk_x[net] - vias.via2_pad // 2, side.x1)
-            painter.rect("met1", left, side.y1, max(side.x1 + guard_ring.WIDTH, via_x + vias.size), side.y2)
-            vias.via1(via_x, centre_y - vias.size // 2, "h")
-            run_to_trunk(net, centre_y, via_x + vias.size + vias.end)
+            centre_y -= centre_y % grid
+            if net in right:
+                stub = Box(min(side.x2 - ring_width, x - via1 // 2), side.y1, max(x - wire // 2 + wire, side.x2), side.y2)
+                near = x - landing
+            else:
+                stub = Box(min(x - wire // 2, side.x1), side.y1, max(side.x1 + ring_width, x - via1 // 2 + via1), side.y2)
+                near = x + landing
+            painter.rect(metal1, *stub.tuple())
+            device.via1(painter, x, centre_y)
+            run_to_trunk(net, centre_y, near)
 
-    # A trunk with one strap still keeps the met3 minimum area (met3.6).
-    shortest = -(-kit.rule("met3.area") // trunk_width)
-    shortest += -shortest % 10
+    # TRUNKS
+    # A trunk with one strap still keeps the metal3 minimum area.
+    shortest = -(-kit.rule(f"{metal3}.area") // wire)
+    shortest += -shortest % (2 * grid)
     for net in nets:
         x = trunk_x[net]
         low, high = min(reach[net]), max(reach[net])
-        half = max(vias.via2_pad, shortest - (high - low)) // 2
-        painter.rect("met3", x - trunk_width // 2, low - half, x - trunk_width // 2 + trunk_width, high + half)
+        half = max(wire, shortest - (high - low)) // 2
+        painter.rect(metal3, x - wire // 2, low - half, x - wire // 2 + wire, high + half)
         if net in ports:
             middle = (low + high) // 2
-            painter.label("met3.label", net, x - x % 5 if x % 5 else x, middle - middle % 5)
-    return placed
+            painter.label(f"{metal3}.label", net, x - x % grid, middle - middle % grid)
+    return list(zip(rows, placed))
 
 
-def draw_cell(kit_name, name, circuit, params=None):
-    """Draw a cell whose circuit module gives coerce, check_kit, branches and PORTS."""
+def draw_cell(kit_name, name, circuit, params=None, right=None):
+    """Draw a cell whose circuit module gives coerce, check_kit, branches and ports.
+
+    right, if given, is called with the parameters and names the nets whose trunks sit right
+    of the devices."""
     kit = kits.get(kit_name)
-    params = circuit.coerce(params)
+    params = circuit.coerce(kit, params)
     circuit.check_kit(kit, params)
     painter = Painter.new(kit, name)
     stack = [
         Row(device, kind, size.width_nm, size.length_nm, size.fingers, drain, gate, source)
         for device, kind, drain, gate, source, size in circuit.branches(params)
     ]
-    draw(painter, stack, circuit.PORTS)
+    draw(painter, stack, circuit.ports(params), right=right(params) if right else ())
     return painter

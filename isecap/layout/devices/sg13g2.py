@@ -115,6 +115,14 @@ class Mos:
     well: Box  # n-well of a PMOS, None for an NMOS
     outline: Box
 
+    @property
+    def sources(self):
+        return self.columns[0::2]
+
+    @property
+    def drains(self):
+        return self.columns[1::2]
+
 
 def boxes(cell, layer):
     index = cell.layout().find_layer(*KIT.layer(layer))
@@ -185,6 +193,7 @@ METALS = KIT.routing
 WIRE = max(VIA1_PAD, VIA2_PAD, KIT.rule("metal2.width"), KIT.rule("metal3.width"))  # metal2 straps and metal3 trunks
 WIRE_SPACE = max(KIT.rule("metal2.space"), KIT.rule("metal3.space"))
 DEVICE_SPACE = 600  # outline to outline between a switch and its dummy, which keeps Gat.b and Act.b
+TRUNK_SPACE = KIT.rule("metal3.space")  # between the long metal3 trunks of a stack
 
 
 def square(x, y, size):
@@ -192,13 +201,17 @@ def square(x, y, size):
     return left, bottom, left + size, bottom + size
 
 
-def land(painter, column, y):
-    """A via1 from a source or drain strip up to metal2 at height y; returns its centre x."""
-    x = (column.x1 + column.x2) // 2 // GRID * GRID
-    y = y // GRID * GRID
+def via1(painter, x, y):
+    """A via1 centred at (x, y) with square landings on metal1 and metal2."""
     painter.rect("metal1", *square(x, y, VIA1_PAD))
     painter.rect("via1", *square(x, y, VIA1))
     painter.rect("metal2", *square(x, y, VIA1_PAD))
+
+
+def land(painter, column, y):
+    """A via1 from a source or drain strip up to metal2 at height y; returns its centre x."""
+    x = (column.x1 + column.x2) // 2 // GRID * GRID
+    via1(painter, x, y // GRID * GRID)
     return x
 
 
@@ -256,6 +269,16 @@ class Ring:
 
 def ring_margin():
     return MARGIN
+
+
+def ring_width():
+    return RING
+
+
+def ring_reach(kind):
+    """From the tap of a ring to its outermost shape, pSD or n-well."""
+    guard_ring.check_kind(kind)
+    return PSD_ENCLOSURE if kind == "p" else NWELL_NTAP
 
 
 def ring_gap(inner, outer):

@@ -252,6 +252,7 @@ VIA2_PAD = VIA2 + 2 * max(KIT.rule("via2.met2_enclosure"), KIT.rule("via2.met3_e
 WIRE = max(VIA2_PAD, KIT.rule("met3.width"))  # metal2 straps and metal3 trunks
 WIRE_SPACE = max(KIT.rule("met2.space"), KIT.rule("met3.space"))
 DEVICE_SPACE = 300  # outline to outline between a switch and its dummy; difftap.3 with the implants
+TRUNK_SPACE = max(KIT.rule("met3.space"), KIT.rule("met3.wide_space"))  # between the long metal3 trunks of a stack
 
 
 def land(painter, column, y):
@@ -261,6 +262,12 @@ def land(painter, column, y):
     bottom = (y - vias.size // 2) // KIT.grid_nm * KIT.grid_nm
     vias.place(x, bottom, "v", "h")
     return x + vias.size // 2
+
+
+def via1(painter, x, y):
+    """A via1 centred at (x, y), both landings long along x."""
+    vias = Vias(painter)
+    vias.place(x - vias.size // 2, y - vias.size // 2, "h", "h")
 
 
 def gate_via(painter, bar):
@@ -292,6 +299,19 @@ def ring_margin():
     from isecap.layout import guard_ring
 
     return guard_ring.MARGIN
+
+
+def ring_width():
+    from isecap.layout import guard_ring
+
+    return guard_ring.WIDTH
+
+
+def ring_reach(kind):
+    """From the tap of a ring to its outermost shape, implant or n-well."""
+    from isecap.layout import guard_ring
+
+    return guard_ring.REACH[kind]
 
 
 def ring(painter, kind, opening):
