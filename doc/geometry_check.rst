@@ -35,7 +35,7 @@ The MOS devices are extracted with klayout.db, and every device whose source and
 Results
 -------
 
-The figures below are from ``make geometry`` in ``.ci/run`` on a clean clone of 4797cca, for transmission_gate on both kits and cap_array on SG13G2 on a clean clone of 90c179e, and for guard_ring on SG13G2 on a clean clone of c40f98a. No cell has a miss.
+The figures below are from ``make geometry`` in ``.ci/run`` on a clean clone of 4797cca, for transmission_gate on both kits and cap_array on SG13G2 on a clean clone of 90c179e, for guard_ring on SG13G2 on a clean clone of c40f98a, and for cascode_inverter and bias_mirror on SG13G2 from ``make geometry`` on commit 06cbe03. No cell has a miss.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +94,18 @@ The figures below are from ``make geometry`` in ``.ci/run`` on a clean clone of 
      - p+ on NBODY (20, 20, 9, 9), p+ on VSS (33, 33, 40, 40), n+ on PBODY for the isolbox (26, 26, 17, 17), n+ on PBODY (20, 20, 12, 12)
      - 0 of 4 NMOS, 0 of 4 PMOS
      - 4, source and drain on B
+   * - cascode_inverter, SG13G2
+     - none
+     - none
+     - p+ on VSS (40, 40, 72, 72), n+ on VDD (42, 42, 112, 112)
+     - 0 of 9 NMOS, 0 of 13 PMOS
+     - none
+   * - bias_mirror, SG13G2
+     - none
+     - none
+     - p+ on VSS (15, 15, 26, 26), n+ on VDD (18, 18, 18, 18)
+     - 0 of 3 NMOS, 0 of 2 PMOS
+     - none
 
 Limits of the check
 -------------------

@@ -68,7 +68,7 @@ Two differences have no case. The deck leaves inductor shapes out of the wide To
 Figures on the built cells
 --------------------------
 
-.. list-table:: From ``make rules`` in ``.ci/run`` on a clean clone of c40f98a
+.. list-table:: From ``make rules`` in ``.ci/run`` on a clean clone of c40f98a, and for cascode_inverter and bias_mirror from ``make rules`` on commit 06cbe03
    :header-rows: 1
 
    * - Cell
@@ -82,4 +82,10 @@ Figures on the built cells
      - M4.e 8.49 um, M5.e 0.24 um (run 48.38 um, at the rule), M5.f 1.5 um (run 10.275 um); no wide line on Metal3 or TopMetal2
    * - transmission_gate
      - 1.73 um, to the NBODY ring
+     - no line wider than a threshold
+   * - cascode_inverter
+     - 6.59 um, from 6 N+ areas to the VSS ring
+     - no line wider than a threshold
+   * - bias_mirror
+     - 2.59 um, from 3 N+ areas to the VSS ring
      - no line wider than a threshold

@@ -43,8 +43,8 @@ The run needs these on the PATH. They come with the machine and are not installe
 | guard_ring | built; drc and pex pass in `signoff/primitives_sky130.toml`. lvs is on `signoff/pending`, because signoff refuses a schematic with no device, and `tests/test_guard_ring.py` checks the extracted nets in its place. Every device of transmission_gate, cascode_inverter and bias_mirror sits inside a ring from this generator | passes: both rings closed and contacted on every side | built from the same cell generator with the kit's layers; drc and pex pass, and lvs is pending for the same reason as on SKY130. The kit's KLayout LVS extracts nothing from a cell without devices, so `make kit-lvs` leaves it out and says so, and `tests/test_sg13g2_guard_ring.py` checks the extracted nets. The rings of transmission_gate are placed from this generator. The geometry check passes with both rings closed and contacted |
 | cap_array | built; drc, lvs, pex, cap_ratio, cap_loop_ratio, cap_g_coupling and the mismatch row cap_loop_ratio_mismatch pass in `signoff/primitives_sky130.toml` | passes: 30 of 30 dummies on the ring, C1, C2 and C3 exactly on the centre. The fault dummy_ring_removed is caught | built from the same generator; drc, lvs, pex, the kit's KLayout LVS, cap_ratio, cap_loop_ratio, cap_g_coupling and cap_step_error pass, the faults mim_spacing_cut and dummy_ring_removed are caught, and the geometry check passes with 30 of 30 dummies |
 | transmission_gate | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`. The switch bench sweeps VCOM +-0.3 V in 10 mV steps with the wells at the edges of the span, and the stretch row switch_ron and the row switch_hold_leak pass | passes: three rings closed, every gate inside its ring, 4 MOS dummies on B listed | built from the same floorplan with the kit's PCells and an isolbox; drc, lvs, pex and the kit's KLayout LVS pass, and switch_ron passes over VCOM +-0.2 V. Its leakage out of a held B, 70 pA at ff, is listed on `signoff/pending` as isecap:case:sg13g2_hold_leak. The geometry check passes with four closed rings |
-| cascode_inverter | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`. The inverter bench runs it on its bias_mirror over VCOM +-0.3 V in 10 mV steps, and the stretch row inverter_gain and the rows inverter_gain_target, inverter_gm, inverter_current and inverter_saturation pass | passes: both rings closed, 74 gates inside their rings | not built |
-| bias_mirror | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`, and the row bias_mirror_current passes | passes: both rings closed, 19 gates inside their rings | not built |
+| cascode_inverter | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`. The inverter bench runs it on its bias_mirror over VCOM +-0.3 V in 10 mV steps, and the stretch row inverter_gain and the rows inverter_gain_target, inverter_gm, inverter_current and inverter_saturation pass | passes: both rings closed, 74 gates inside their rings | built as the `boosted` core, a cascoded inverter whose cascode gates are driven by level-shifted amplifiers, chosen by `studies/core_sg13g2`; drc, lvs, pex and the kit's KLayout LVS pass. The inverter bench runs it on its bias_mirror over VCOM +-0.2 V in 10 mV steps, and the stretch row inverter_gain and the rows inverter_gain_target, inverter_gm, inverter_current, inverter_trip and inverter_c_gn pass. Its margins at ff are listed on `signoff/pending` as isecap:case:sg13g2_core_margins. The geometry check passes with both rings closed and 22 gates inside them |
+| bias_mirror | built; drc, lvs and pex pass in `signoff/primitives_sky130.toml`, and the row bias_mirror_current passes | passes: both rings closed, 19 gates inside their rings | built with a PMOS diode on VBP and an NMOS diode on VBN; drc, lvs, pex and the kit's KLayout LVS pass, and the row bias_mirror_current passes. The geometry check passes with both rings closed and 5 gates inside them |
 
 Both configurations end in `SIGNOFF OPEN`, because the phase_gap and bootstrap_stress rows have no cell yet, and on both kits the lvs item of guard_ring is pending. The wiring of cap_array and its measured couplings are described in `doc/cap_array.rst`, the body connection of transmission_gate in `doc/transmission_gate.rst`, the amplifier core with its mirror in `doc/cascode_inverter.rst`, the guard rings in `doc/guard_ring.rst`, and the geometry check with its figures for each cell in `doc/geometry_check.rst`.
 
