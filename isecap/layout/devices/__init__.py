@@ -1,6 +1,8 @@
 import importlib
 from dataclasses import dataclass
 
+from isecap.layout.draw import Box
+
 
 def for_kit(kit):
     """The device module of the kit."""
@@ -8,6 +10,32 @@ def for_kit(kit):
         return importlib.import_module(f"isecap.layout.devices.{kit.name}")
     except ModuleNotFoundError:
         raise NotImplementedError(f"kit {kit.name} has no device module") from None
+
+
+@dataclass(frozen=True)
+class Mos:
+    """A drawn MOS device, as each kit's device module returns it."""
+
+    kind: str  # "n" or "p"
+    width: int  # nm, each finger
+    length: int
+    fingers: int
+    diff: Box
+    gates: tuple  # poly over the diffusion, one a finger
+    gate: Box  # metal1 over the gate contacts
+    columns: tuple  # metal1 over each source and drain, left to right
+    body: Box  # metal1 over the tap, or None
+    implant: Box  # the implant around the diffusion, None where the kit draws none (an SG13G2 NMOS)
+    well: Box  # n-well of a PMOS, None for an NMOS
+    outline: Box
+
+    @property
+    def sources(self):
+        return self.columns[0::2]
+
+    @property
+    def drains(self):
+        return self.columns[1::2]
 
 
 @dataclass(frozen=True)

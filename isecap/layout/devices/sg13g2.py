@@ -8,6 +8,7 @@ import klayout.db as kdb
 
 from isecap import kits
 from isecap.layout import guard_ring
+from isecap.layout.devices import Mos
 from isecap.layout.draw import Box, ring_sides, via_array
 
 KIT = kits.get("sg13g2")
@@ -99,29 +100,6 @@ def mim_unit(painter, x, y, side):
 # drain, sources first. The gates are joined here by a contacted poly bar beyond the endcap.
 GATE_BAR = CONT + 2 * CONT_POLY
 
-
-@dataclass(frozen=True)
-class Mos:
-    kind: str
-    width: int  # nm, each finger
-    length: int
-    fingers: int
-    diff: Box
-    gates: tuple
-    gate: Box  # metal1 over the gate bar
-    columns: tuple  # metal1 over each source and drain, left to right
-    body: Box
-    implant: Box  # pSD of a PMOS, None for an NMOS
-    well: Box  # n-well of a PMOS, None for an NMOS
-    outline: Box
-
-    @property
-    def sources(self):
-        return self.columns[0::2]
-
-    @property
-    def drains(self):
-        return self.columns[1::2]
 
 
 def boxes(cell, layer):

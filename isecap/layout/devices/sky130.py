@@ -1,8 +1,7 @@
-from dataclasses import dataclass
-
 import klayout.db as kdb
 
 from isecap import kits
+from isecap.layout.devices import Mos
 from isecap.layout.draw import Box, Painter, via_array
 
 KIT = kits.get("sky130")
@@ -85,29 +84,6 @@ class Vias:
         self.painter.rect("met1", *self.pad(x, y, met1_axis).tuple())
         self.painter.rect("met2", *self.pad(x, y, met2_axis).tuple())
 
-
-@dataclass(frozen=True)
-class Mos:
-    kind: str  # "n" or "p"
-    width: int  # nm, each finger
-    length: int
-    fingers: int
-    diff: Box
-    gates: tuple  # poly over the diffusion, one a finger
-    gate: Box  # met1 over the gate contacts
-    columns: tuple  # met1 over each source and drain, left to right
-    body: Box  # met1 over the tap, or None
-    implant: Box
-    well: Box  # None for an nfet
-    outline: Box
-
-    @property
-    def sources(self):
-        return self.columns[0::2]
-
-    @property
-    def drains(self):
-        return self.columns[1::2]
 
 
 def pitch(length):
