@@ -149,7 +149,7 @@ The stretch row switch_ron passes at every corner. SG13G2 has no switch_hold_lea
 Switches of the integrator
 --------------------------
 
-S1 is the bootstrapped NMOS and has no transmission gate. For the others the table gives the levels that the switch conducts at and the on-resistance of the default gate at ss (1.62 V, 0 C) over that range, from ``studies/switch_body`` on commit e991f7e. The gates of the integrator will be sized one by one, so these figures apply to the default size.
+S1 is the bootstrapped NMOS and has no transmission gate. For the others the table gives the levels that the switch conducts at and the on-resistance of the default gate at ss (1.62 V, 0 C) over that range, from ``studies/switch_body`` on commit e991f7e. The gates of the integrator will be sized one by one, so these figures apply to the default size. The default gate fails as S6 and S7, because the capacitance between its terminals makes the integrator fail the gain-error and INL rows.
 
 .. list-table::
    :header-rows: 1
